@@ -1,0 +1,39 @@
+PYTHON_BASE ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup channel lane sweep test check plots clean
+
+all: check
+
+$(VENV)/stamp: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/stamp
+
+benches/channel.spice: model/channel.py | setup
+	$(PYTHON) -m model.channel --write $@
+
+channel: benches/channel.spice
+
+lane: setup channel
+	signoff sim signoff/grorx.toml lane --corner tt
+
+sweep: setup channel
+	$(PYTHON) benches/sweep.py --corner tt --out tests/cases/code_sweep.csv
+
+test: setup channel
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+plots: setup channel
+	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,67 @@
+.subckt slicer inp inn trp trn clk outp outn vdd vss
+
+* clocked tail
+* wide switch keeps the tail near ground so the pairs integrate fast
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* main pair
+* 0.75 um2 gate for matching at about 6 fF input load
+xinp sn inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* matches xinp
+xinn sp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* trim pair
+* same as the main pair, so the threshold is -(trp-trn) when the common modes agree
+xtrp sn trp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* matches xtrp
+xtrn sp trn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* regenerative latch
+* strong nmos pair sets the regeneration rate
+xnn ln lp sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* matches xnn
+xnp lp ln sp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* half the nmos width, wider only adds load
+xpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* matches xpn
+xpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* precharge
+* restores ln within the 600 ps low phase
+xrn ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* matches xrn
+xrp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* clears the last decision from sn
+xrsn sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* matches xrsn
+xrsp sp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* equalizers
+* The precharge alone leaves ln and lp about 7 mV apart at ss, which shows up as
+* hysteresis of the last decision. These shorts remove it.
+xeq ln clk lp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* small, the precharge does the charging
+xeqs sn clk sp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output buffers
+* small load on ln, trips near 0.85 V, above no loser dip
+xb1nn bn ln vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* rising bn is the fast edge
+xb1np bn ln vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* matches xb1nn
+xb1pn bp lp vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* matches xb1np
+xb1pp bp lp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* pulls a 12 um nand input low fast
+xb2nn outn bn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* precharge edge has half a period
+xb2np outn bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* matches xb2nn
+xb2pn outp bp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* matches xb2np
+xb2pp outp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* wire loads
+cw_outn outn vss 3f
+cw_outp outp vss 3f
+.ends slicer
