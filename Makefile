@@ -32,8 +32,11 @@ check: test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+LANE_RUN ?= build/signoff/grorx/spec/lane/tt
+
 plots: setup channel
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
+	$(PYTHON) benches/plot_eye.py $(LANE_RUN) --out doc/eye_tt.png --title "transistor lane, tt, schematic ($(LANE_RUN))"
 
 clean:
 	rm -rf build

@@ -91,10 +91,7 @@ def driver_lines(bits, hold):
     legs = sources.nrz_pwl(bits, ui=UI, edge=EDGE, amplitude=LAUNCH_PEAK, hold=hold)
     return [
         "* data driver, 100 ohm differential source",
-        "vdata_p data_p_src 0 " + sources.pwl_text(legs[0]),
-        "vdata_n data_n_src 0 " + sources.pwl_text(legs[1]),
-        "rdata_p data_p_src txp 50",
-        "rdata_n data_n_src txn 50",
+        sources.driver_cards("data", "txp", "txn", legs),
         "xchannel txp txn chp chn channel",
         "ccouple_p chp rxp 100n",
         "ccouple_n chn rxn 100n",
@@ -107,10 +104,7 @@ def clock_lines(phase, hold, stop):
                              hold=hold, stop=stop)
     return [
         "* bench clock, 100 ohm differential source",
-        "vclock_p clock_p_src 0 " + sources.pwl_text(legs[0]),
-        "vclock_n clock_n_src 0 " + sources.pwl_text(legs[1]),
-        "rclock_p clock_p_src clock_p 50",
-        "rclock_n clock_n_src clock_n 50",
+        sources.driver_cards("clock", "clock_p", "clock_n", legs),
         "cclock_p clock_p ckp 100n",
         "cclock_n clock_n ckn 100n",
     ]
@@ -195,7 +189,7 @@ def find_phase(setup, folder, codes):
     bits = [0] * PULSE_INDEX + [1] + [0] * 12
     stop = HOLD + len(bits) * UI + channel.delay() + 2e-9
     quiet = dict(codes, tap_even=0, tap_odd=0)
-    saves = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.ck_e)", "v(ckp)", "v(ckn)", "v(clock_p_src)", "v(clock_n_src)"]
+    saves = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.ck_e)", "v(ckp)", "v(ckn)", "v(clock_sp)", "v(clock_sn)"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = lane_deck(setup, folder, "pulse", bits, 0.0, quiet, stop, saves)
     run_ngspice(deck, folder)
@@ -209,7 +203,7 @@ def find_phase(setup, folder, codes):
     peak_index = int((summer - base)[reach].argmax())
     t_peak = float(t[reach][peak_index])
     cursor = float((summer - base)[reach][peak_index])
-    source = vec["v(clock_p_src)"] - vec["v(clock_n_src)"]
+    source = vec["v(clock_sp)"] - vec["v(clock_sn)"]
     t_source = first_crossing(t, source, 0.0, HOLD)
     t_ck = first_crossing(t, vec["v(xlane.ck_e)"], setup.vdd / 2, t_source)
     return {"latency": t_peak - launch, "clock_delay": t_ck - t_source, "main_cursor": cursor, "base": base}
@@ -237,6 +231,7 @@ def run_lane(setup, folder, codes, nbits, aperture=0.0, pulse=None):
     cpu = run_ngspice(deck, folder)
     result = measure_lane(setup, folder / "lane.dat", bits, pulse, aperture)
     result["cpu_s_per_bit"] = cpu / nbits
+    result["bits_sent"] = nbits
     result["phase_ps"] = phase * 1e12
     result["latency_ps"] = pulse["latency"] * 1e12
     result["clock_delay_ps"] = pulse["clock_delay"] * 1e12

@@ -123,19 +123,6 @@ def serialize(words):
     return words[:, list(SERIAL_ORDER)].reshape(-1).astype(np.uint8)
 
 
-def prbs7(count, seed=0x7F):
-    """Return count bits of PRBS7 (x^7 + x^6 + 1) from a nonzero 7-bit seed."""
-    state = seed & 0x7F
-    if state == 0:
-        raise MeasureError("PRBS7 seed must be nonzero")
-    bits = np.empty(count, dtype=np.uint8)
-    for index in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits[index] = bit
-    return bits
-
-
 def _as_bits(bits, label):
     bits = np.asarray(bits)
     if bits.ndim != 1:

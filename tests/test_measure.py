@@ -3,9 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import sources
 from model.measure import (
     MeasureError, compare_prbs, edges, energy_pj_per_bit, eye, mean_pad_voltage,
-    prbs7, read_wrdata, sample_word_clock, serialize,
+    read_wrdata, sample_word_clock, serialize,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -114,11 +115,8 @@ def test_serialize_garbled():
 
 # PRBS7 comparison
 
-def test_prbs7_sequence():
-    bits = prbs7(254).astype(int)
-    assert np.array_equal(bits[:127], bits[127:])
-    assert bits[:127].sum() == 64
-    assert np.array_equal(bits[7:], bits[1:-6] ^ bits[:-7])
+def prbs7(count):
+    return np.array(sources.prbs7(count), dtype=np.uint8)
 
 
 @pytest.mark.parametrize("shift", [0, 1, 50, 126])

@@ -18,7 +18,34 @@ trim DACs and SR latches, and transistor 1:4 demultiplexers clocked from an 800 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and from the run named beside it. The
+lane's codes come from `make sweep` at tt (`tests/cases/code_sweep.csv`): boost code 3 and tap code 0 gave the
+largest eye of sixteen error-free points, with every trim and threshold at code 0. They are not yet found by
+the logic, which is not built.
+
+| row | limit | figure | source and run |
+|---|---|---|---|
+| `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors in 304 bits compared | schematic, `signoff sim signoff/grorx.toml lane --corner tt` |
+| `prbs_bits_tt` | ≥ 254 bits | 304 | same run |
+| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.41 pJ/bit | same run |
+| `ctle_boost_ss` | ≥ 7 dB | 10.28 dB (codes 0 to 3: 3.10, 5.41, 8.22, 10.28 dB) | schematic, `signoff sim ... ctle --corner ss` |
+| `return_loss` | ≥ 12 dB | 25.8, 19.9, 20.8 dB at tt, ss, ff | schematic, `signoff sim ... input` at each corner |
+| `prbs_corners`, `eye_height_ss`, `eye_width_ss` | 0 errors, ≥ 60 mV, ≥ 0.4 UI, extracted | LANE_CORNERS | pending: the slice cell is not drawn |
+| `offset_trimmed`, `model_agreement`, `wake`, logic and flow rows | | not measured | pending: offset bench, model, logic and flow not built |
+
+The eye at tt measures 417 mV and 0.92 UI at the even summer output, and ngspice took 2.36 CPU s a simulated
+bit (same run as `prbs_tt`). A 304-bit run proves no low error rate, and ngspice's devices make no noise in a
+transient.
+
+The plan's own budgets are rows of `signoff/grorx.toml` beside the specification's:
+
+| row | limit | figure | source and run |
+|---|---|---|---|
+| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 392 ps | schematic, `signoff sim ... tap_loop --corner ss` |
+| `trim_step`, trim step at the summer input | 2 to 4 mV | 2.86 mV at tt | schematic, `signoff sim ... trim --corner tt` |
+| `trim_range`, trim range at the summer input | ≥ 300 mV | 413 mV at tt | same run |
+| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 435 ps at ss | schematic, `signoff sim ... demux --corner ss` |
+| `demux_order`, words out of order | 0 | 0 at ss | same run |
 
 ## Running it
 
