@@ -30,11 +30,14 @@ the logic, which is not built.
 | `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.41 pJ/bit | same run |
 | `ctle_boost_ss` | ≥ 7 dB | 10.28 dB (codes 0 to 3: 3.10, 5.41, 8.22, 10.28 dB) | schematic, `signoff sim ... ctle --corner ss` |
 | `return_loss` | ≥ 12 dB | 25.8, 19.9, 20.8 dB at tt, ss, ff | schematic, `signoff sim ... input` at each corner |
-| `prbs_corners`, `eye_height_ss`, `eye_width_ss` | 0 errors, ≥ 60 mV, ≥ 0.4 UI, extracted | LANE_CORNERS | pending: the slice cell is not drawn |
+| `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 304 bits at tt, ss and ff, schematic only | schematic, `signoff sim ... lane` at each corner; the extracted cell is pending (`slice_layout`) |
+| `eye_height_ss`, inner eye at ss | ≥ 60 mV, extracted | 493 mV, schematic only | schematic, `signoff sim ... lane --corner ss`; extraction pending |
+| `eye_width_ss` | ≥ 0.4 UI, extracted | 0.88 UI, schematic only | same run |
 | `offset_trimmed`, `model_agreement`, `wake`, logic and flow rows | | not measured | pending: offset bench, model, logic and flow not built |
 
-The eye at tt measures 417 mV and 0.92 UI at the even summer output, and ngspice took 2.36 CPU s a simulated
-bit (same run as `prbs_tt`). A 304-bit run proves no low error rate, and ngspice's devices make no noise in a
+The eye at the even summer output measures 417 mV and 0.92 UI at tt and 383 mV and 0.92 UI at ff, and
+ngspice took 2.36, 1.97 and 2.83 CPU s a simulated bit at tt, ss and ff (the `lane` runs above). Energy is
+7.74 and 9.01 pJ/bit at ss and ff. A 304-bit run proves no low error rate, and ngspice's devices make no noise in a
 transient.
 
 The plan's own budgets are rows of `signoff/grorx.toml` beside the specification's:
