@@ -36,7 +36,7 @@ LANE_RUN ?= build/signoff/grorx/spec/lane/tt
 
 plots: setup channel
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
-	$(PYTHON) benches/plot_eye.py $(LANE_RUN) --out doc/eye_tt.png --title "transistor lane, tt, schematic ($(LANE_RUN))"
+	$(PYTHON) benches/plot_eye.py $(LANE_RUN) --corner tt --out doc/eye_tt.png --title "transistor lane, tt, schematic ($(LANE_RUN))"
 
 clean:
 	rm -rf build

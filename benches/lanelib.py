@@ -239,6 +239,19 @@ def run_lane(setup, folder, codes, nbits, aperture=0.0, pulse=None):
     return result
 
 
+def lane_eye(t, vec, bits, latency, vdd, aperture=0.0):
+    """The eye at the even summer output, folded on ck_e, with the sent level of every sampled bit."""
+    clock_edges = measure.edges(t, vec["v(xlane.ck_e)"], vdd / 2, rising=True)
+    first = HOLD + latency + 8 * UI
+    last = HOLD + (len(bits) - 2) * UI + latency
+    clock_edges = clock_edges[(clock_edges > first) & (clock_edges < last)]
+    indices = [round((edge + aperture - HOLD - latency) / UI) for edge in clock_edges]
+    levels = [1 if bits[index] else -1 for index in indices]
+    summer = vec["v(xlane.sep)"] - vec["v(xlane.sen)"]
+    height, width, fold_time, traces = measure.eye(t, summer, clock_edges + aperture, levels, ui=UI)
+    return height, width, fold_time, traces, levels
+
+
 def measure_lane(setup, path, bits, pulse, aperture):
     t, vec = measure.read_wrdata(path, LANE_SAVES)
     vdd = setup.vdd
@@ -255,15 +268,7 @@ def measure_lane(setup, path, bits, pulse, aperture):
     errors, compared, shift = measure.compare_prbs(received, bits)
     result.update(errors=errors, bits=compared, shift=shift)
 
-    # eye at the even summer output
-    clock_edges = measure.edges(t, vec["v(xlane.ck_e)"], vdd / 2, rising=True)
-    first = HOLD + pulse["latency"] + 8 * UI
-    last = HOLD + (len(bits) - 2) * UI + pulse["latency"]
-    clock_edges = clock_edges[(clock_edges > first) & (clock_edges < last)]
-    indices = [round((edge + aperture - HOLD - pulse["latency"]) / UI) for edge in clock_edges]
-    levels = [1 if bits[index] else -1 for index in indices]
-    summer = vec["v(xlane.sep)"] - vec["v(xlane.sen)"]
-    height, width, _, _ = measure.eye(t, summer, clock_edges + aperture, levels, ui=UI)
+    height, width, _, _, _ = lane_eye(t, vec, bits, pulse["latency"], vdd, aperture)
     result["eye_height_mv"] = height * 1e3
     result["eye_width_ui"] = width
 

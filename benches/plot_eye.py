@@ -9,13 +9,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from lanelib import HOLD, LANE_SAVES, UI  # noqa: E402
+from lanelib import KIT_CORNERS, LANE_SAVES, UI, lane_eye  # noqa: E402
 from model import measure, sources  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", help="folder of a lane run, with lane.dat and lane.json")
+    parser.add_argument("--corner", required=True, choices=sorted(KIT_CORNERS))
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", required=True)
     args = parser.parse_args()
@@ -28,12 +29,8 @@ def main():
     nbits = result["bits_sent"]
     bits = [pattern[index % len(pattern)] for index in range(nbits)]
 
-    vdd = max(vec["v(xlane.ck_e)"])
-    edges = measure.edges(t, vec["v(xlane.ck_e)"], vdd / 2, rising=True)
-    edges = edges[(edges > HOLD + latency + 8 * UI) & (edges < HOLD + latency + (nbits - 2) * UI)]
-    levels = [1 if bits[round((edge - HOLD - latency) / UI)] else -1 for edge in edges]
-    summer = vec["v(xlane.sep)"] - vec["v(xlane.sen)"]
-    height, width, fold_time, traces = measure.eye(t, summer, edges, levels, ui=UI)
+    vdd = KIT_CORNERS[args.corner]["vdd"]
+    height, width, fold_time, traces, levels = lane_eye(t, vec, bits, latency, vdd)
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for trace, level in zip(traces, levels):

@@ -33,9 +33,9 @@ Findings
      - The odd SR latch outputs are retimed by a ``dff`` on ``ck_e``, outside the tap loop, and one divider on
        ``ck_o`` samples all four streams.
      - The ``demux`` bench drives four slicers at 300 mV and at 2 to 20 mV through the SR latches, the odd
-       retiming, the divider and four ``demux4``. Its least first-stage margin is 435 ps at ss with no word out
-       of order (``signoff sim signoff/grorx.toml demux --corner ss``). Rows ``demux_margin`` and
-       ``demux_order`` hold it at ss and ff in every signoff run.
+       retiming, the divider and four ``demux4``. Its least first-stage margin is 435 ps at ss and 515 ps at ff with no word
+       out of order (signoff run by ``.ci/run``, schematic). Rows ``demux_margin`` and ``demux_order`` hold it at
+       ss and ff in every signoff run.
    * - R3
      - A 6-bit trim DAC cannot hold a step of at most 4 mV and a range of 300 mV over corners, and a clipped
        threshold winds up without a flag.
@@ -43,17 +43,16 @@ Findings
      - Seven magnitude bits and sign, step 2 to 4 mV and range at least 300 mV at the summer input at every
        corner. The ``lvl_sat`` flag belongs to the logic.
      - The ``trim`` bench finds the slicer threshold at the summer input against trim code. It gives a step of
-       2.86 mV and a range of 413 mV at tt (``signoff sim ... trim --corner tt``), and 3.35 and 475 mV at ss and
-       2.20 and 316 mV at ff in scratch runs of the same deck. Rows ``trim_step`` and ``trim_range`` hold it at
-       every corner.
+       2.86, 3.35 and 2.20 mV and a range of 413, 475 and 316 mV at tt, ss and ff (signoff run by ``.ci/run``,
+       schematic). Rows ``trim_step`` and ``trim_range`` hold it at every corner.
    * - R4
      - The tap-1 loop at ss has 20 to 45 ps of slack on the first budget.
      - serious
      - Summer pole at least 3.2 GHz at ss, the SR latch budgeted as two gates, the slicer at a 20 mV input:
        525 ps against 610 ps.
      - The ``tap_loop`` bench at ss takes the ``ck_o`` edge through the odd slicer at 20 mV, the SR latch and the
-       tap DAC to 90 % of the step at the even summer output: 392 ps (``signoff sim ... tap_loop --corner ss``),
-       held by row ``tap_loop_ss`` at 560 ps.
+       tap DAC to 90 % of the step at the even summer output: 392 ps (signoff run by ``.ci/run``,
+       schematic), held by row ``tap_loop_ss`` at 560 ps.
    * - R5
      - Offset trimmed at one boost code and the lane run at another leaves about 3 mV after trim.
      - serious
@@ -71,12 +70,13 @@ Findings
      - serious
      - The bench driver holds its mean level for the operating point and a pre-roll.
      - The ``lane`` bench prints the mean differential pad voltage over its first and last PRBS periods: −4.0 and
-       +3.1 mV at tt (``signoff sim ... lane --corner tt``), where charged capacitors would leave 400 mV.
+       +3.1 mV at tt, −4.4 and +3.3 mV at ss and −3.5 and +2.8 mV at ff (signoff run by ``.ci/run``), where
+       charged capacitors would leave 400 mV. A PRBS7 period alone averages 1/127 of the level.
    * - R8
      - The power table summed to 18.75 pJ/bit, over the stretch row.
      - minor
      - Block budget of 27 mW (16.9 pJ/bit).
-     - ``lane.energy_pj_per_bit`` gives 8.41 pJ/bit at tt (``signoff sim ... lane --corner tt``).
+     - ``lane.energy_pj_per_bit`` gives 8.41 pJ/bit at tt (signoff run by ``.ci/run``, schematic).
    * - C1
      - The time order of the eight bits of ``data[7:0]`` was never defined. The odd bit of each pair is the
        older one, and a logic that reads even first scrambles the word and trains the tap on the wrong bit.

@@ -50,7 +50,7 @@ Steering pair starved at ss
 
 Tap loop over budget
    With 1.5 µm NAND devices the SR latch took 336 ps for its two gates and the loop took 600 ps at ss. The
-   latch devices were widened to 6 µm, and ``tap_loop`` now gives 393 ps at ss.
+   latch devices were widened to 6 µm, and ``tap_loop`` now gives 392 ps at ss.
 
 Slicer, trim DAC and SR latch
 -----------------------------

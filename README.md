@@ -18,37 +18,61 @@ trim DACs and SR latches, and transistor 1:4 demultiplexers clocked from an 800 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the run named beside it. The
-lane's codes come from `make sweep` at tt (`tests/cases/code_sweep.csv`): boost code 3 and tap code 0 gave the
-largest eye of sixteen error-free points, with every trim and threshold at code 0. They are not yet found by
-the logic, which is not built.
+Every figure below comes from the schematic, because no block is drawn yet, and from one run: `signoff run
+signoff/grorx.toml` as `.ci/run` calls it in a clean clone (`build/signoff/grorx/spec/table.md` holds the
+whole table). The lane's codes come from `make sweep` at tt (`tests/cases/code_sweep.csv`): boost code 3 and
+tap code 0 gave the largest eye of sixteen error-free points, with every trim and threshold at code 0. They
+are not yet found by the logic, which is not built.
 
-| row | limit | figure | source and run |
+| row | limit | figure | source |
 |---|---|---|---|
-| `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors in 304 bits compared | schematic, `signoff sim signoff/grorx.toml lane --corner tt` |
-| `prbs_bits_tt` | ≥ 254 bits | 304 | same run |
-| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.41 pJ/bit | same run |
-| `ctle_boost_ss` | ≥ 7 dB | 10.28 dB (codes 0 to 3: 3.10, 5.41, 8.22, 10.28 dB) | schematic, `signoff sim ... ctle --corner ss` |
-| `return_loss` | ≥ 12 dB | 25.8, 19.9, 20.8 dB at tt, ss, ff | schematic, `signoff sim ... input` at each corner |
-| `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 304 bits at tt, ss and ff, schematic only | schematic, `signoff sim ... lane` at each corner; the extracted cell is pending (`slice_layout`) |
-| `eye_height_ss`, inner eye at ss | ≥ 60 mV, extracted | 493 mV, schematic only | schematic, `signoff sim ... lane --corner ss`; extraction pending |
-| `eye_width_ss` | ≥ 0.4 UI, extracted | 0.88 UI, schematic only | same run |
+| `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors in 304 bits compared | schematic |
+| `prbs_bits_tt` | ≥ 254 bits | 304 | schematic |
+| `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 304 bits at each of tt, ss and ff | schematic only, extraction pending (`slice_layout`) |
+| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | 493 mV | schematic only, extraction pending |
+| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | 0.88 UI | schematic only, extraction pending |
+| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.41 pJ/bit | schematic |
+| `ctle_boost_ss` | ≥ 7 dB | 10.28 dB (codes 0 to 3: 3.10, 5.41, 8.22, 10.28 dB) | schematic |
+| `return_loss` | ≥ 12 dB | 19.9 dB, least of 25.8, 19.9 and 20.8 dB at tt, ss and ff | schematic |
 | `offset_trimmed`, `model_agreement`, `wake`, logic and flow rows | | not measured | pending: offset bench, model, logic and flow not built |
 
-The eye at the even summer output measures 417 mV and 0.92 UI at tt and 383 mV and 0.92 UI at ff, and
-ngspice took 2.36, 1.97 and 2.83 CPU s a simulated bit at tt, ss and ff (the `lane` runs above). Energy is
-7.74 and 9.01 pJ/bit at ss and ff. A 304-bit run proves no low error rate, and ngspice's devices make no noise in a
-transient.
+At tt, ss and ff the eye measures 417, 493 and 383 mV and 0.92, 0.88 and 0.92 UI, and the energy 8.41, 7.74
+and 9.01 pJ/bit. The lane's benchmark, the ngspice CPU time a simulated bit, was 2.98, 2.49 and 3.43 s at
+tt, ss and ff with the three corners running side by side. A 304-bit run proves no low error rate, and
+ngspice's devices make no noise in a transient.
 
-The plan's own budgets are rows of `signoff/grorx.toml` beside the specification's:
+![eye at tt](doc/eye_tt.png)
 
-| row | limit | figure | source and run |
+The plan's own budgets are rows of `signoff/grorx.toml` beside the specification's, from the same run:
+
+| row | limit | figure | source |
 |---|---|---|---|
-| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 392 ps | schematic, `signoff sim ... tap_loop --corner ss` |
-| `trim_step`, trim step at the summer input | 2 to 4 mV | 2.86 mV at tt | schematic, `signoff sim ... trim --corner tt` |
-| `trim_range`, trim range at the summer input | ≥ 300 mV | 413 mV at tt | same run |
-| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 435 ps at ss | schematic, `signoff sim ... demux --corner ss` |
-| `demux_order`, words out of order | 0 | 0 at ss | same run |
+| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 392 ps | schematic |
+| `trim_step`, trim step at the summer input | 2 to 4 mV | 2.20 to 3.35 mV over the corners | schematic |
+| `trim_range`, trim range each way at the summer input | ≥ 300 mV | 316 mV at ff, 475 mV at ss | schematic |
+| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 435 ps at ss, 515 ps at ff | schematic |
+| `demux_order`, words out of order | 0 | 0 at ss and ff | schematic |
+
+## Word interface
+
+The even demultiplexer gives `data[3:0]` and the odd one `data[7:4]`, each with `q0` as its oldest bit.
+Because the odd decisions are retimed on `ck_e`, the odd bit of each pair is the older one, so the time order
+of one 200 MHz word is `data[4]`, `data[0]`, `data[5]`, `data[1]`, `data[6]`, `data[2]`, `data[7]`,
+`data[3]`, oldest first. `err[7:0]` follows the same order. The bits change after the falling edge of `ck200`
+and are captured on its rising edge, which is how the lane bench reads them.
+
+## Channel and bench
+
+The channel is the project's own model of a 1.72 m FR-4 stripline with two vias and 200 fF of pad and ESD at
+each end, with skin and dielectric loss. It loses 14.0 dB at 800 MHz between 100 Ω ports, and its pulse gives
+a main cursor of 0.43 of the DC level with cursors of 0.03 before and 0.18 after (`python -m model.channel
+--cursors`, from the exact RLGC model). No compliance with a standard is claimed. The bench driver launches
+800 mVppd PRBS7 into 100 Ω from a 100 Ω source with 60 ps edges, through 100 nF coupling capacitors, and
+holds its mean level for the operating point and 10 ns. The 800 MHz clock comes from the same kind of source,
+and its phase at each corner is set from a transistor pulse response through the channel, the CTLE and the
+summer.
+
+![channel loss](doc/channel_loss.png)
 
 ## Running it
 
