@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
+import json
 import os
 import sys
 from pathlib import Path
 
-from lanelib import Setup, load_codes, run_lane, write_json
+from lanelib import Setup, load_codes, run_lane
 
 BITS = 330
 FIGURES = ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
@@ -16,7 +17,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     result = run_lane(setup, folder, codes, BITS)
     result["codes"] = codes
-    write_json(folder / "lane.json", result)
+    (folder / "lane.json").write_text(json.dumps(result, indent=1))
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")
     return 0

@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import resource
@@ -110,7 +109,7 @@ def clock_lines(phase, hold, stop):
     ]
 
 
-def run_ngspice(deck, folder, timeout_count=None):
+def run_ngspice(deck, folder):
     """Runs one deck on one thread; returns the CPU seconds ngspice used."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = folder / (deck.stem + ".log")
@@ -125,20 +124,20 @@ def run_ngspice(deck, folder, timeout_count=None):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def load_codes(corner="tt"):
-    """The code the sweep picked: the row marked as chosen in the sweep record."""
+def lane_codes(boost, tap):
+    """One boost code, one tap code for both halves, and every trim and threshold at code 0."""
+    return {"boost": boost, "tap_even": tap, "tap_odd": tap, "trim_de": 0, "trim_ee": 0, "trim_do": 0, "trim_eo": 0}
+
+
+def load_codes():
+    """The codes the sweep picked: the row marked as chosen in the sweep record."""
     if not CODE_FILE.exists():
         raise RuntimeError(f"{CODE_FILE} is missing: run make sweep")
     chosen = [line for line in CODE_FILE.read_text().splitlines() if line.endswith(",chosen")]
     if len(chosen) != 1:
         raise RuntimeError(f"{CODE_FILE} must mark exactly one chosen row, found {len(chosen)}")
     fields = chosen[0].split(",")
-    return {"boost": int(fields[0]), "tap_even": int(fields[1]), "tap_odd": int(fields[1]),
-            "trim_de": 0, "trim_ee": 0, "trim_do": 0, "trim_eo": 0}
-
-
-def write_json(path, data):
-    Path(path).write_text(json.dumps(data, indent=1))
+    return lane_codes(int(fields[0]), int(fields[1]))
 
 
 def lane_deck(setup, folder, name, bits, phase, codes, stop, saves):

@@ -5,15 +5,11 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from lanelib import ROOT, Setup, find_phase, run_lane
+from lanelib import ROOT, Setup, find_phase, lane_codes, run_lane
 
 BOOSTS = [0, 1, 2, 3]
 TAPS = [0, 4, 8, 12]
 COLUMNS = ["boost", "tap", "errors", "bits", "eye_height_mv", "eye_width_ui", "result"]
-
-
-def lane_codes(boost, tap):
-    return {"boost": boost, "tap_even": tap, "tap_odd": tap, "trim_de": 0, "trim_ee": 0, "trim_do": 0, "trim_eo": 0}
 
 
 def pulse(corner, boost):
