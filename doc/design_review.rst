@@ -33,8 +33,8 @@ Findings
      - The odd SR latch outputs are retimed by a ``dff`` on ``ck_e``, outside the tap loop, and one divider on
        ``ck_o`` samples all four streams.
      - The ``demux`` bench drives four slicers at 300 mV and at 2 to 20 mV through the SR latches, the odd
-       retiming, the divider and four ``demux4``. Its least first-stage margin is 435 ps at ss and 515 ps at ff with no word
-       out of order (signoff run by ``.ci/run``, schematic). Rows ``demux_margin`` and ``demux_order`` hold it at
+       retiming, the divider and four ``demux4``. Its least first-stage margin is 435 ps at ss and 515 ps
+       at ff with no word out of order (signoff run by ``.ci/run``, schematic). Rows ``demux_margin`` and ``demux_order`` hold it at
        ss and ff in every signoff run.
    * - R3
      - A 6-bit trim DAC cannot hold a step of at most 4 mV and a range of 300 mV over corners, and a clipped
@@ -63,7 +63,8 @@ Findings
      - serious
      - Training starts in electrical idle, after the coupling time. The short's resistance and the driver
        state go into the model.
-     - Not covered yet (``logic`` and ``model`` on the pending list). The short measures about 150 Ω on (156, 150 and 174 Ω at tt, ss and ff in scratch runs of the ``ctle``).
+     - Not covered yet (``logic`` and ``model`` on the pending list). The short measures about 150 Ω on (156,
+       150 and 174 Ω at tt, ss and ff in scratch runs of the ``ctle``).
    * - R7
      - The coupling capacitors charge to the first bit in the operating point, so every run starts 400 mV
        off and disagrees with the model.
@@ -71,7 +72,8 @@ Findings
      - The bench driver holds its mean level for the operating point and a pre-roll.
      - The ``lane`` bench prints the mean differential pad voltage over its first and last PRBS periods: −4.0 and
        +3.1 mV at tt, −4.4 and +3.3 mV at ss and −3.5 and +2.8 mV at ff (signoff run by ``.ci/run``), where
-       charged capacitors would leave 400 mV. A PRBS7 period alone averages 1/127 of the level.
+       charged capacitors would leave 400 mV. The last period sits near the 1/127 of the level that a PRBS7
+       period averages.
    * - R8
      - The power table summed to 18.75 pJ/bit, over the stretch row.
      - minor

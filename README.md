@@ -37,7 +37,7 @@ are not yet found by the logic, which is not built.
 | `offset_trimmed`, `model_agreement`, `wake`, logic and flow rows | | not measured | pending: offset bench, model, logic and flow not built |
 
 At tt, ss and ff the eye measures 417, 493 and 383 mV and 0.92, 0.88 and 0.92 UI, and the energy 8.41, 7.74
-and 9.01 pJ/bit. The lane's benchmark, the ngspice CPU time a simulated bit, was 2.98, 2.49 and 3.43 s at
+and 9.01 pJ/bit. The lane's benchmark, the ngspice CPU time a simulated bit, was 2.32, 1.97 and 2.65 s at
 tt, ss and ff with the three corners running side by side. A 304-bit run proves no low error rate, and
 ngspice's devices make no noise in a transient.
 
