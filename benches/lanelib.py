@@ -223,8 +223,7 @@ def run_lane(setup, folder, codes, nbits, aperture=0.0, pulse=None):
     if pulse is None:
         pulse = find_phase(setup, folder, codes)
     phase = clock_phase(pulse, aperture)
-    pattern = sources.prbs7()
-    bits = [pattern[index % len(pattern)] for index in range(nbits)]
+    bits = sources.prbs7(nbits)
     stop = HOLD + nbits * UI + channel.delay() + 8e-9
     deck = lane_deck(setup, folder, "lane", bits, phase, codes, stop, LANE_SAVES)
     cpu = run_ngspice(deck, folder)

@@ -25,9 +25,7 @@ def main():
     result = json.loads((folder / "lane.json").read_text())
     t, vec = measure.read_wrdata(folder / "lane.dat", LANE_SAVES)
     latency = result["latency_ps"] * 1e-12
-    pattern = sources.prbs7()
-    nbits = result["bits_sent"]
-    bits = [pattern[index % len(pattern)] for index in range(nbits)]
+    bits = sources.prbs7(result["bits_sent"])
 
     vdd = KIT_CORNERS[args.corner]["vdd"]
     height, width, fold_time, traces, levels = lane_eye(t, vec, bits, latency, vdd)
