@@ -1,0 +1,476 @@
+import json
+import os
+import random
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+import training
+from training import CTRL, DATA_PRESENT, FAIL, IDLE, RUN, START, WAIT_DATA, Loop
+
+OUTPUTS = ("word", "word_valid", "bias_en", "short", "boost", "tap_e", "tap_o",
+           "trim_de", "trim_ee", "trim_do", "trim_eo", "reg_rdata")
+
+
+def unknown_bits(dut):
+    count = 0
+    for name in OUTPUTS:
+        text = str(getattr(dut, name).value)
+        count += sum(1 for bit in text if bit not in "01")
+    return count
+
+
+@cocotb.test()
+async def reset_known(dut):
+    """Every output bit is 0 or 1 from the assertion of reset on, through register reads of every address."""
+    rng = random.Random(7)
+    unknown = 0
+    dut.rst_n.value = 0
+    dut.data.value = 0
+    dut.err.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+    await Timer(1, unit="ns")
+    unknown += unknown_bits(dut)
+
+    cocotb.start_soon(Clock(dut.clk, training.WORD_CLOCK_NS, unit="ns", impl="gpi").start(start_high=False))
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+        unknown += unknown_bits(dut)
+    dut.rst_n.value = 1
+    for cycle in range(200):
+        dut.data.value = rng.getrandbits(8)
+        dut.err.value = rng.getrandbits(8)
+        dut.reg_addr.value = cycle % 64
+        await FallingEdge(dut.clk)
+        unknown += unknown_bits(dut)
+
+    Path(os.environ["GRORX_UNKNOWN"]).write_text(json.dumps({"unknown_outputs": unknown}) + "\n")
+    assert unknown == 0, f"{unknown} output bits unknown after reset"
+
+
+# trained lanes around the model
+
+COUPLE_SHORT = 1000
+TRIM_CLOCKS = 300_000
+ADAPT_CLOCKS = 200_000
+TRIM_TOLERANCE = 2
+
+
+def typical_params():
+    from model import params as model_params
+
+    return model_params.typical()
+
+
+def scaled_params(ctle_scale=None, trim_scale=1.0):
+    """Typical parameters with one boost code's CTLE response and the trim DAC's curve scaled."""
+    import copy
+
+    from model import params as model_params
+
+    params = copy.deepcopy(dict(typical_params()))
+    for boost, scale in (ctle_scale or {}).items():
+        params["ctle_gain"][boost] = [[value * scale for value in part] for part in params["ctle_gain"][boost]]
+    params["trim_mv"] = [value * trim_scale for value in params["trim_mv"]]
+    return model_params.Params(params)
+
+
+def lane_for(params, seed=1):
+    from model.lane import LaneModel
+
+    lane = LaneModel(params, seed=seed)
+    lane.far_end = "idle"
+    return lane
+
+
+def reference_trims(params, seed=11, extra=None):
+    """Trim codes found by bisection on a model of its own, four slicers at a time, 64 votes a code."""
+    from model.lane import Controls
+
+    lane = lane_for(params, seed)
+    if extra:
+        lane.extra_offset_mv.update(extra)
+    slicers = training.SLICERS
+    result = []
+
+    # past the bias wake first, when the slicers see no signal
+    for _ in range(128):
+        lane.word(Controls(bias_en=1, short=1))
+    for boost in range(4):
+        low = [-128] * 4
+        high = [127] * 4
+        while any(high[s] - low[s] > 1 for s in range(4)):
+            codes = [(low[s] + high[s]) // 2 for s in range(4)]
+            controls = Controls(bias_en=1, short=1, boost=boost, tap_e=0, tap_o=0,
+                                **{f"trim_{slicers[s]}": max(-127, codes[s]) for s in range(4)})
+            for _ in range(12):
+                lane.word(controls)
+            ones = [0] * 4
+            for _ in range(16):
+                data, err = lane.word(controls)
+                ones[0] += bin(data & 0xF).count("1")
+                ones[1] += bin(err & 0xF).count("1")
+                ones[2] += bin(data >> 4).count("1")
+                ones[3] += bin(err >> 4).count("1")
+            for s in range(4):
+                if ones[s] > 32:
+                    high[s] = codes[s]
+                else:
+                    low[s] = codes[s]
+        result.append({slicers[s]: high[s] for s in range(4)})
+    return result
+
+
+def reference_taps(params, bits=8 * 127):
+    """Tap code at each boost code where the sign-sign product of the error against the median "1" level and the
+    previous decision averages to zero, from the model's noise-free waveform at the even summer output."""
+    import numpy as np
+    from model.lane import FrontEnd, _eye_wave
+
+    front = FrontEnd(params)
+    result = []
+    for boost in range(4):
+        _, summer, drive, _, even, levels, oversample = _eye_wave(front, {"boost": boost, "tap_even": 0}, bits)
+        current = levels[even] > 0
+        previous = levels[even - 1]
+        crossing = None
+        for tap in range(-31, 32):
+            sampled = (summer - front.tap(tap) * drive)[even * oversample][current]
+            product = np.mean(np.sign(sampled - np.median(sampled)) * previous[current])
+            if product <= 0:
+                crossing = tap
+                break
+        result.append(crossing)
+    return result
+
+
+def tap_misses(per_boost, reference, tolerance=3):
+    misses = []
+    for boost, entry in enumerate(per_boost):
+        for half in ("tap_even", "tap_odd"):
+            if reference[boost] is None or abs(entry[half] - reference[boost]) > tolerance:
+                misses.append(f"boost {boost} {half}: {entry[half]}, expected {reference[boost]}")
+    return misses
+
+
+def trim_misses(per_boost, reference, tolerance=TRIM_TOLERANCE):
+    misses = []
+    for boost, entry in enumerate(per_boost):
+        for slicer in training.SLICERS:
+            found = entry[f"trim_{slicer}"]
+            expected = reference[boost][slicer]
+            if abs(found - expected) > tolerance:
+                misses.append(f"boost {boost} {slicer}: {found}, expected {expected}")
+    return misses
+
+
+def best_level(per_boost):
+    best = None
+    for entry in per_boost:
+        if not entry["lvl_sat"] and (best is None or entry["data_level"] >= per_boost[best]["data_level"]):
+            best = entry["boost"]
+    return best
+
+
+def error_code(trim, threshold):
+    return max(-127, min(127, trim - threshold))
+
+
+def check_kept(registers):
+    """The pins carry the kept boost code's own set, and the kept code has the largest unsaturated level."""
+    per_boost = registers["per_boost"]
+    status = registers["status"]
+    kept = status["kept"]
+    assert kept == best_level(per_boost), f"kept boost {kept}, largest unsaturated level at {best_level(per_boost)}"
+    entry = per_boost[kept]
+    expected = {
+        "boost": kept, "tap_e": entry["tap_even"], "tap_o": entry["tap_odd"],
+        "trim_de": entry["trim_de"], "trim_do": entry["trim_do"],
+        "trim_ee": error_code(entry["trim_ee"], entry["threshold"]),
+        "trim_eo": error_code(entry["trim_eo"], entry["threshold"]),
+    }
+    assert registers["pins"] == expected, f"pins {registers['pins']}, expected {expected}"
+
+
+async def start(loop, couple_wait=COUPLE_SHORT):
+    await loop.begin()
+    await loop.write(training.COUPLE_WAIT, couple_wait)
+    await loop.write(CTRL, START)
+
+
+async def finish_training(loop, data_delay=64):
+    loop.lane.far_end = "data"
+    await loop.run(data_delay)
+    await loop.write(CTRL, DATA_PRESENT)
+    return await loop.run_until((RUN, FAIL), ADAPT_CLOCKS)
+
+
+async def trained_loop(dut, params=None, seed=1, extra=None):
+    params = typical_params() if params is None else params
+    loop = Loop(dut, lane_for(params, seed))
+    loop.lane.extra_offset_mv.update(extra or {})
+    await start(loop)
+    state = await loop.run_until((WAIT_DATA, FAIL), TRIM_CLOCKS)
+    assert state == WAIT_DATA, f"trim ended in {training.STATES[state]}: {await loop.status()}"
+    state = await finish_training(loop)
+    assert state == RUN, f"training ended in {training.STATES[state]}: {await loop.status()}"
+    await loop.run(training.RUN_WORDS)
+    return loop
+
+
+def assert_clean(status, allowed=()):
+    flags = ("cal_fail", "trim_timeout", "data_timeout", "lms_timeout", "level_timeout")
+    raised = [flag for flag in flags if status[flag] and flag not in allowed]
+    assert not raised, f"status flags raised: {raised}"
+
+
+@cocotb.test()
+async def normal_training(dut):
+    """Trim, taps and levels at every boost code, the kept code on the pins and an error-free checker."""
+    params = typical_params()
+
+    # the CTLE's share scales with its dc gain, so the four trim sets differ by a few codes
+    offsets = {"de": 12.0, "ee": -21.0, "do": 6.0, "eo": -9.0, "ctle": 30.0}
+    loop = await trained_loop(dut, params, extra=offsets)
+    registers = await loop.registers()
+    status = registers["status"]
+    assert status["trained"] and status["trim_done"] and status["state"] == "run", status
+    assert_clean(status)
+    assert not any(status["lvl_sat"]), f"levels saturated at typical: {status['lvl_sat']}"
+    reference = reference_trims(params, extra=offsets)
+    assert reference[0]["de"] - reference[3]["de"] <= -3, f"the case lacks its property: reference trims {reference}"
+    misses = trim_misses(registers["per_boost"], reference)
+    assert not misses, "trims off the reference: " + "; ".join(misses)
+    misses = tap_misses(registers["per_boost"], reference_taps(params))
+    assert not misses, "taps off the reference: " + "; ".join(misses)
+    check_kept(registers)
+    assert status["check_locked"], "checker not locked"
+    assert registers["checker_bits"] >= 8 * 1000, f"checker counted {registers['checker_bits']} bits"
+    assert registers["checker_errors"] == 0, f"checker counted {registers['checker_errors']} errors"
+
+
+@cocotb.test()
+async def offset_beyond_range(dut):
+    """An odd data slicer offset past the trim range stops the trim with cal_fail and that slicer's number."""
+    params = typical_params()
+    reach = max(abs(value) for value in params["trim_mv"])
+    loop = Loop(dut, lane_for(params))
+    loop.lane.extra_offset_mv["do"] = 1.5 * reach
+    await start(loop)
+    began = loop.clock
+    state = await loop.run_until((WAIT_DATA, FAIL), TRIM_CLOCKS)
+    status = await loop.status()
+    assert state == FAIL, f"trim ended in {training.STATES[state]} with an offset of {1.5 * reach:.0f} mV"
+    assert status["cal_fail"] and status["cal_slicer"] == "do", status
+    assert not status["trim_done"] and not status["trained"], status
+    assert loop.clock - began < 4 * 65535, f"the trim took {loop.clock - began} word clocks to fail"
+
+    pins = loop.pins()
+    await loop.run(200)
+    assert loop.pins() == pins, "codes moved after the failure"
+    assert pins["trim_do"] == -127, f"odd data trim at {pins['trim_do']}, not at the end of its range"
+
+
+@cocotb.test()
+async def data_timeout(dut):
+    """Without data_present the wait after the trim ends on its own time-out and flag."""
+    loop = Loop(dut, lane_for(typical_params()))
+    await loop.begin()
+    await loop.write(training.DATA_WAIT, 8)
+    await loop.write(training.COUPLE_WAIT, COUPLE_SHORT)
+    await loop.write(CTRL, START)
+    state = await loop.run_until((WAIT_DATA, FAIL), TRIM_CLOCKS)
+    assert state == WAIT_DATA, await loop.status()
+    waited = loop.clock
+    state = await loop.run_until((FAIL,), 8 * 64 + 16)
+    status = await loop.status()
+    assert status["data_timeout"] and status["trim_done"] and not status["trained"], status
+    assert loop.clock - waited >= 8 * 64, f"time-out after {loop.clock - waited} word clocks, register asks 512"
+
+
+@cocotb.test()
+async def late_data(dut):
+    """The sequencer holds trim_done while the far end stays idle, then trains once data_present is set."""
+    params = typical_params()
+    loop = Loop(dut, lane_for(params))
+    await start(loop)
+    state = await loop.run_until((WAIT_DATA, FAIL), TRIM_CLOCKS)
+    assert state == WAIT_DATA, await loop.status()
+    await loop.run(5000)
+    status = await loop.status()
+    assert status["state"] == "wait_data" and status["trim_done"] and not status["data_timeout"], status
+    assert loop.pins()["short"] == 0, "input short still asserted while waiting for data"
+
+    # the far end starts long before the control bit
+    loop.lane.far_end = "data"
+    await loop.run(1000)
+    assert loop.state() == WAIT_DATA, "adaptation started without data_present"
+    await loop.write(CTRL, DATA_PRESENT)
+    state = await loop.run_until((RUN, FAIL), ADAPT_CLOCKS)
+    assert state == RUN, await loop.status()
+    await loop.run(training.RUN_WORDS)
+    registers = await loop.registers()
+    assert_clean(registers["status"])
+    check_kept(registers)
+    assert registers["checker_errors"] == 0 and registers["checker_bits"] > 0, registers
+
+
+@cocotb.test()
+async def idle_wake(dut):
+    """Idle drops bias_en and keeps every code; words are error-free within 64 word clocks of leaving it."""
+    loop = await trained_loop(dut)
+    before = await loop.registers()
+    await loop.write(CTRL, DATA_PRESENT | IDLE)
+    await loop.run(4)
+    held = loop.pins()
+    assert held["bias_en"] == 0, "bias_en still high in idle"
+    for _ in range(400):
+        await loop.step()
+        pins = loop.pins()
+        assert pins == held, f"codes moved in idle: {held} against {pins}"
+    await loop.write(CTRL, DATA_PRESENT)
+    wake = await training.measure_wake(loop)
+    await loop.run(200)
+    after = await loop.registers()
+    assert wake <= 64, f"first error-free word {wake} word clocks after leaving idle"
+    assert after["pins"] == before["pins"], f"codes changed through idle: {before['pins']} against {after['pins']}"
+    assert after["per_boost"] == before["per_boost"], "trained codes changed through idle"
+    assert after["status"]["state"] == "run" and after["status"]["trained"], after["status"]
+    late_errors = after["checker_errors"]
+    await loop.run(1000)
+    final = await loop.registers()
+    assert final["checker_errors"] == late_errors, f"{final['checker_errors'] - late_errors} errors long after waking"
+
+
+@cocotb.test()
+async def checker_exact(dut):
+    """On manual codes, bits flipped in the lane's data words are each counted once, and flips of err bits never."""
+    loop = Loop(dut, lane_for(typical_params()))
+    await start(loop)
+    state = await loop.run_until((WAIT_DATA, FAIL), TRIM_CLOCKS)
+    assert state == WAIT_DATA, await loop.status()
+    trims = [training.signed(await loop.read(training.TRAINED + 8 * 3 + index), 16) for index in range(4)]
+    manual = {"boost": 3, "tap_e": 0, "tap_o": 0, "trim_de": trims[0], "trim_ee": trims[1] - 40,
+              "trim_do": trims[2], "trim_eo": trims[3] - 40}
+    for index, name in enumerate(training.CODE_NAMES):
+        await loop.write(training.MANUAL + index, manual[name] & 0xFFFF)
+    sequencer = loop.pins()
+    await loop.write(CTRL, training.MANUAL_ENABLE)
+    await loop.run(2)
+    pins = loop.pins()
+    assert {name: pins[name] for name in training.CODE_NAMES} == manual, f"manual codes {manual}, pins {pins}"
+
+    loop.lane.far_end = "data"
+    await loop.run(32)
+    await loop.write(CTRL, training.MANUAL_ENABLE | training.CHECK_RESTART)
+    await loop.run(200)
+    first = await loop.registers()
+    assert first["status"]["check_locked"], "checker not locked"
+    rng = random.Random(5)
+    start_clock = loop.clock + 10
+    flips = {}
+    for offset in (0, 1, 2, 17, 18, 40, 41, 42, 43, 100, 250, 251, 500):
+        flips[start_clock + offset] = rng.randrange(1, 256)
+    expected = sum(bin(mask).count("1") for mask in flips.values())
+
+    def tamper(clock, data, err):
+        return data ^ flips.get(clock, 0), err ^ (0xFF if clock % 7 == 0 else 0)
+
+    loop.tamper = tamper
+    await loop.run(600)
+    loop.tamper = None
+    await loop.run(16)
+    second = await loop.registers()
+    counted = second["checker_errors"] - first["checker_errors"]
+    assert first["checker_errors"] == 0, f"{first['checker_errors']} errors before any flip"
+    assert counted == expected, f"checker counted {counted} errors for {expected} flipped bits"
+    assert second["checker_bits"] - first["checker_bits"] >= 8 * 600, "checker stopped counting bits"
+
+    await loop.write(CTRL, 0)
+    await loop.run(2)
+    pins = loop.pins()
+    assert {name: pins[name] for name in training.CODE_NAMES} == {name: sequencer[name] for name in training.CODE_NAMES}, (
+        "pins did not return to the sequencer's codes")
+
+
+def far_end_outcome(registers, reference):
+    """A correct trim or the trim's own status bit, never a wrong code with no flag."""
+    status = registers["status"]
+    if status["trim_timeout"]:
+        return "trim_timeout"
+    misses = trim_misses(registers["per_boost"], reference)
+    assert not misses, f"silent wrong trim with state {status['state']}: " + "; ".join(misses)
+    return "correct trim"
+
+
+@cocotb.test()
+async def far_end_live(dut):
+    """PRBS7 from the far end through the short during the trim."""
+    params = typical_params()
+    loop = Loop(dut, lane_for(params))
+    loop.lane.far_end = "data"
+    await start(loop)
+    state = await loop.run_until((WAIT_DATA, FAIL), TRIM_CLOCKS)
+    registers = await loop.registers()
+    assert state == WAIT_DATA or registers["status"]["trim_timeout"], registers["status"]
+    outcome = far_end_outcome(registers, reference_trims(params))
+    dut._log.info(f"far end live: {outcome}")
+
+
+@cocotb.test()
+async def far_end_held(dut):
+    """The far end holds its last bit into the trim, which starts after the reset value of the coupling wait."""
+    params = typical_params()
+    loop = Loop(dut, lane_for(params))
+    loop.lane.far_end = "data"
+    await loop.begin()
+    await loop.run(200)
+    loop.lane.far_end = "held"
+    await loop.write(CTRL, START)
+    state = await loop.run_until((WAIT_DATA, FAIL), TRIM_CLOCKS)
+    registers = await loop.registers()
+    assert state == WAIT_DATA or registers["status"]["trim_timeout"], registers["status"]
+    outcome = far_end_outcome(registers, reference_trims(params))
+    dut._log.info(f"far end held: {outcome}")
+
+
+@cocotb.test()
+async def median_against_inner(dut):
+    """Boost code 0 with its CTLE gain raised has the largest median level, but not the largest data level."""
+    params = scaled_params({0: 1.25})
+    loop = await trained_loop(dut, params)
+    registers = await loop.registers()
+    per_boost = registers["per_boost"]
+    assert_clean(registers["status"])
+    medians = [entry["median_level"] for entry in per_boost]
+    levels = [entry["data_level"] for entry in per_boost]
+    assert medians.index(max(medians)) == 0, f"the case lacks its property: medians {medians}"
+    assert levels.index(max(levels)) != 0, f"the case lacks its property: data levels {levels}"
+    check_kept(registers)
+    assert registers["status"]["kept"] != 0, "the code with the largest median level was kept"
+
+
+@cocotb.test()
+async def level_saturates(dut):
+    """A trim DAC scaled down leaves boost code 0's median level out of reach: lvl_sat, no wind-up, not kept."""
+    trim_scale = 0.72
+    params = scaled_params({0: 1.4}, trim_scale)
+    loop = await trained_loop(dut, params)
+    registers = await loop.registers()
+    status = registers["status"]
+    per_boost = registers["per_boost"]
+    assert status["state"] == "run" and status["trained"], status
+    assert status["lvl_sat"] == [True, False, False, False], f"lvl_sat {status['lvl_sat']}"
+    saturated = per_boost[0]
+    reach = max(abs(saturated["trim_ee"]), abs(saturated["trim_eo"])) + 128
+    assert saturated["data_level"] <= reach, f"level wound up to {saturated['data_level']} DAC steps"
+    kept = status["kept"]
+    assert kept != 0, "the saturated code was kept"
+    assert saturated["data_level"] > per_boost[kept]["data_level"], (
+        "the case lacks its property: the saturated level is not above the kept one")
+    check_kept(registers)
+    assert registers["checker_errors"] == 0, f"{registers['checker_errors']} checker errors"
