@@ -1,0 +1,527 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+for entry in (str(ROOT), str(ROOT / "benches")):
+    if entry not in sys.path:
+        sys.path.insert(0, entry)
+
+from lanelib import Setup, std_cell  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model.lane import model_eye  # noqa: E402,F401
+
+AC_SWEEP = "dec 40 1e6 40e9"
+NOISE_SWEEP = "dec 10 1e6 20e9"
+TRANSFER_STEP = 0.01
+TRANSFER_SPAN = 0.6
+TAP_CODES = range(-31, 32)
+TRIM_CODES = range(-127, 128)
+SOURCE_RESISTANCE = 50.0
+
+# bias wake timing
+EN_FALL = 5e-9
+IDLE = 1e-6
+WAKE_WINDOW = 400e-9
+MIN_DROP = 0.01
+
+# A consumer is awake once its current stays within 1 % of its running value, which holds a
+# threshold at the end of the trim range (127 steps) within about one step.
+WAKE_TOLERANCE = 0.01
+
+# The slicer's own noise cannot come from .noise, because it is a clocked regenerative stage, so
+# 0.8 mV rms at its input is a stated figure. sqrt(kT/C) of its 15 fF integration nodes is 0.53 mV,
+# the factor of 1.5 covers the latch pair, and no credit is taken for the gain ahead of the nodes.
+SLICER_NOISE_MV = 0.8
+
+# Delay from the odd slicer clock to the edge of the even tap step, before the summer pole:
+# the tap_loop bench's 392 ps to 90 % at ss less 2.3 time constants of its 3.2 GHz budget pole.
+TAP_DELAY = 280e-12
+
+SPICEINIT = ["set ng_nomodcheck", "set ngbehavior=hsa", "set num_threads=1"]
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def simulate(deck, folder, name):
+    """Runs one deck in folder on one thread; returns its log and the CPU seconds used."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    failed = re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|singular matrix|no convergence",
+                       text, re.M | re.I)
+    if result.returncode != 0 or failed:
+        tail = "\n".join(text.splitlines()[-30:])
+        raise FitError(f"ngspice failed on {path} (exit {result.returncode}):\n{tail}")
+    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def echoed(log, key):
+    """Values of every 'key = number' line of a log, in order."""
+    pattern = re.compile(rf"^{re.escape(key)}\s*=\s*(\S+)\s*$", re.M)
+    values = []
+    for text in pattern.findall(log):
+        try:
+            values.append(float(text))
+        except ValueError:
+            raise FitError(f"{key} is not a number: {text!r}") from None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise FitError(f"{key} missing or not finite in the log")
+    return values
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames); complex vectors give two columns."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} was not written")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise FitError(f"{path} holds too few rows")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise FitError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise FitError(f"{path} does not hold {columns} finite columns")
+    return data
+
+
+# front end deck
+
+def front_end_deck(setup, folder):
+    lines = [f"* grorx model fit, front end, {setup.corner}"]
+    lines += setup.lines()
+    lines += [f".include {ROOT}/circuits/slice.spice", ""]
+    lines += [
+        "vsup vdd 0 {vdd}",
+        "vground vss 0 0",
+        "ven en 0 {vdd}",
+        "vb0 b0 0 0",
+        "vb1 b1 0 0",
+        "vshort short 0 0",
+        "vclk clk 0 0",
+        "",
+        "* pads from a 100 ohm differential source at the input common mode",
+        "vdiff srcp srcn dc 0 ac 1",
+        "rcmp srcp cm 10k",
+        "rcmn srcn cm 10k",
+        "vcm cm 0 dc 1.15",
+        f"rsp srcp inp {SOURCE_RESISTANCE:g}",
+        f"rsn srcn inn {SOURCE_RESISTANCE:g}",
+        "",
+        "xbias en ib_ctle ib_sum_e ib_sum_o ib_tap_e ib_tap_o ib_trim_de ib_trim_ee ib_trim_do ib_trim_eo vdd vss bias",
+        "xctle inp inn ctp ctn b0 b1 short ib_ctle vdd vss ctle",
+        "cw_ctp ctp vss 20f",
+        "cw_ctn ctn vss 20f",
+        "",
+        "* both halves with their taps at code 0 and four slicers in precharge",
+        "* the trim dacs load only the slicers' trim gates, so a source at their common mode stands in",
+        "vtrim trim 0 {vdd-0.32}",
+        "xsum_e ctp ctn sep sen ib_sum_e vdd vss summer",
+        "xtap_e vss vdd vss vss vss vss vss vss sep sen ib_tap_e vdd vss tap_dac",
+        "xslicer_de sep sen trim trim clk sdep sden vdd vss slicer",
+        "xslicer_ee sep sen trim trim clk seep seen vdd vss slicer",
+        "xsum_o ctp ctn sop son ib_sum_o vdd vss summer",
+        "xtap_o vss vdd vss vss vss vss vss vss sop son ib_tap_o vdd vss tap_dac",
+        "xslicer_do sop son trim trim clk sdop sdon vdd vss slicer",
+        "xslicer_eo sop son trim trim clk seop seon vdd vss slicer",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let vcm_natural = v(xctle.vcm)",
+        "set vcm_value = \"$&vcm_natural\"",
+        "alter vcm dc = $vcm_value",
+        "op",
+        "let ctle_cm = (v(ctp)+v(ctn))/2",
+        "let summer_cm = (v(sep)+v(sen))/2",
+        "echo \"input_cm = $vcm_value\"",
+        "echo \"ctle_cm = $&ctle_cm\"",
+        "echo \"summer_cm = $&summer_cm\"",
+    ]
+
+    # ac at each boost code
+    for code in range(4):
+        lines += [
+            f"alter vb0 dc = {setup.vdd if code & 1 else 0:g}",
+            f"alter vb1 dc = {setup.vdd if code & 2 else 0:g}",
+            f"ac {AC_SWEEP}",
+            "let vin = v(inp)-v(inn)",
+            f"let iin = (v(srcp)-v(inp))/{SOURCE_RESISTANCE:g}",
+            "let vct = v(ctp)-v(ctn)",
+            "let vse = v(sep)-v(sen)",
+            f"wrdata ac_b{code}.txt vin iin vct vse",
+        ]
+
+    # noise and summer transfer at code 0, which has the most dc gain
+    lines += [
+        "alter vb0 dc = 0",
+        "alter vb1 dc = 0",
+        f"noise v(sep,sen) vdiff {NOISE_SWEEP}",
+        "let noise_total = onoise_total",
+        "echo \"noise = $&noise_total\"",
+        f"dc vdiff {-TRANSFER_SPAN:g} {TRANSFER_SPAN:g} {TRANSFER_STEP:g}",
+        "let vct = v(ctp)-v(ctn)",
+        "let vse = v(sep)-v(sen)",
+        "let vso = v(sop)-v(son)",
+        "wrdata transfer.txt vct vse vso",
+    ]
+
+    # input short
+    lines += [
+        f"alter vshort dc = {setup.vdd:g}",
+        f"ac {AC_SWEEP}",
+        "let vin = v(inp)-v(inn)",
+        f"let iin = (v(srcp)-v(inp))/{SOURCE_RESISTANCE:g}",
+        "wrdata ac_short.txt vin iin",
+        "alter vshort dc = 0",
+    ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def codes_deck(setup, input_cm):
+    """Summer, tap dac and slicers fed at the ctle output common mode, and the error slicer's trim dac."""
+    lines = [f"* grorx model fit, tap and trim codes, {setup.corner}"]
+    lines += setup.lines()
+    lines += [
+        "",
+        "vsup vdd 0 {vdd}",
+        "vground vss 0 0",
+        "ven en 0 {vdd}",
+        "vclk clk 0 0",
+        "xbias en ib_ctle ib_sum_e ib_sum_o ib_tap_e ib_tap_o ib_trim_de ib_trim_ee ib_trim_do ib_trim_eo vdd vss bias",
+        "",
+        "* summer inputs at the ctle output common mode",
+        f"vin cm 0 {input_cm:.6g}",
+        f"rinp cm inp {SOURCE_RESISTANCE:g}",
+        f"rinn cm inn {SOURCE_RESISTANCE:g}",
+        "",
+        "* code pins from one swept code source each, sign and magnitude",
+        "vtapcode tapcode 0 dc 0",
+        "vtrimcode trimcode 0 dc 0",
+    ]
+    lines += code_sources("te", "tes", "tapcode", 5)
+    lines += code_sources("ce", "ces", "trimcode", 7)
+    lines += [
+        "vfbp fbp 0 0",
+        "vfbn fbn 0 {vdd}",
+        "",
+        "xsum inp inn sep sen ib_sum_e vdd vss summer",
+        "xtap fbp fbn te0 te1 te2 te3 te4 tes sep sen ib_tap_e vdd vss tap_dac",
+        "xtrim_ee ce0 ce1 ce2 ce3 ce4 ce5 ce6 ces ib_trim_ee tree_p tree_n vdd vss trim_dac",
+        "xslicer_ee sep sen tree_p tree_n clk seep seen vdd vss slicer",
+        "vtrim trim 0 {vdd-0.32}",
+        "xslicer_de sep sen trim trim clk sdep sden vdd vss slicer",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let trim_cm = (v(tree_p)+v(tree_n))/2",
+        "echo \"trim_cm = $&trim_cm\"",
+    ]
+
+    # tap dac with the feedback both ways, then the error slicer's trim dac
+    for feedback in (1, 0):
+        lines += [f"alter vfbp dc = {setup.vdd * feedback:g}",
+                  f"alter vfbn dc = {setup.vdd * (1 - feedback):g}",
+                  f"dc vtapcode {TAP_CODES[0]} {TAP_CODES[-1]} 1",
+                  "let out = v(sep)-v(sen)",
+                  f"wrdata tap_{feedback}.txt out"]
+    lines += [f"dc vtrimcode {TRIM_CODES[0]} {TRIM_CODES[-1]} 1",
+              "let out = v(tree_p)-v(tree_n)",
+              "wrdata trim.txt out"]
+
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def code_sources(prefix, sign, control, bits):
+    """Bench sources that drive sign-magnitude code pins from the voltage of one code node."""
+    magnitude = f"(abs(v({control}))+0.5)"
+    lines = [f"b{prefix}{bit} {prefix}{bit} 0 v = vdd * (floor({magnitude}/{1 << bit})"
+             f" - 2*floor({magnitude}/{2 << bit}))" for bit in range(bits)]
+    lines.append(f"b{sign} {sign} 0 v = v({control}) < -0.5 ? vdd : 0")
+    return lines
+
+
+def code_curve(table, codes):
+    """Values of a dc sweep over integer codes, one for each code in order."""
+    table = np.asarray(table, dtype=float)
+    codes = list(codes)
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) != len(codes):
+        raise FitError(f"code sweep holds {len(table)} rows, expected {len(codes)}")
+    if not np.allclose(table[:, 0], codes, atol=1e-6):
+        raise FitError("code sweep does not step through every code in order")
+    return table[:, 1]
+
+
+def pole_fit(frequency, ratio, top=8e9):
+    """Gain and pole of a one-pole fit to a complex ratio below top."""
+    band = frequency <= top
+    f, h = frequency[band], ratio[band]
+    gain = float(np.real(h[0]))
+
+    # 1/h = (1 + j f/fp) / gain is linear in 1/gain and 1/(gain fp)
+    inverse = 1 / h
+    matrix = np.concatenate([np.column_stack([np.ones_like(f), np.zeros_like(f)]),
+                             np.column_stack([np.zeros_like(f), f])])
+    target = np.concatenate([inverse.real, inverse.imag])
+    solution = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    if solution[0] <= 0 or solution[1] <= 0:
+        raise FitError("summer ratio does not fit a one-pole response")
+    gain = 1 / solution[0]
+    return float(gain), float(solution[0] / solution[1])
+
+
+def fit_front_end(setup, folder):
+    """CTLE and summer responses, input short, noise, and the tap and trim curves."""
+    folder = Path(folder)
+    log, cpu = simulate(front_end_deck(setup, folder), folder, "front_end")
+    result = {"cpu_s": cpu}
+    operating = {key: echoed(log, key)[-1] for key in ("input_cm", "ctle_cm", "summer_cm")}
+
+    # ctle and summer ac at each code
+    gains, impedances, summer_ratios = [], [], []
+    frequency = None
+    for code in range(4):
+        table = read_table(folder / f"ac_b{code}.txt", 9)
+        f = table[:, 0]
+        if frequency is None:
+            frequency = f
+        elif len(f) != len(frequency) or not np.allclose(f, frequency):
+            raise FitError("ac sweeps differ in frequency")
+        vin = table[:, 1] + 1j * table[:, 2]
+        iin = table[:, 3] + 1j * table[:, 4]
+        vct = table[:, 5] + 1j * table[:, 6]
+        vse = table[:, 7] + 1j * table[:, 8]
+        gains.append(vct / vin)
+        impedances.append(vin / iin)
+        summer_ratios.append(vse / vct)
+
+    table = read_table(folder / "ac_short.txt", 5)
+    vin = table[:, 1] + 1j * table[:, 2]
+    iin = table[:, 3] + 1j * table[:, 4]
+    impedance_short = vin / iin
+
+    # the short across the pads, from the low-frequency conductance it adds
+    low = frequency < 20e6
+    added = np.real(1 / impedance_short[low] - 1 / impedances[0][low]).mean()
+    if added <= 0:
+        raise FitError("the input short adds no conductance")
+    short_ohm = 1 / added
+
+    # summer transfer from the ctle output at code 0, where the ctle reaches furthest
+    transfer = read_table(folder / "transfer.txt", 4)
+    x, y_even, y_odd = transfer[:, 1], transfer[:, 2], transfer[:, 3]
+    order = np.argsort(x)
+    x, y_even, y_odd = x[order], y_even[order], y_odd[order]
+    if np.any(np.diff(x) <= 0) or np.any(np.diff(y_even) <= 0):
+        raise FitError("summer transfer is not monotonic")
+    gain, pole = pole_fit(frequency, np.mean(summer_ratios, axis=0))
+    slope = float(np.interp(0.0, 0.5 * (x[1:] + x[:-1]), np.diff(y_even) / np.diff(x)))
+
+    # tap and trim codes on the summer fed at the ctle output common mode
+    codes_folder = folder / "codes"
+    codes_log, codes_cpu = simulate(codes_deck(setup, operating["ctle_cm"]), codes_folder, "codes")
+    result["cpu_s"] += codes_cpu
+    operating["trim_cm"] = echoed(codes_log, "trim_cm")[-1]
+
+    # tap dac at the summer output: a positive code subtracts with the feedback high
+    high = code_curve(read_table(codes_folder / "tap_1.txt", 2), TAP_CODES)
+    low = code_curve(read_table(codes_folder / "tap_0.txt", 2), TAP_CODES)
+    tap = -(high - low) / 2
+
+    # trim dac at the slicer, referred to the summer input through the summer's small-signal gain
+    trim_slicer = code_curve(read_table(codes_folder / "trim.txt", 2), TRIM_CODES)
+    trim = (trim_slicer - trim_slicer[list(TRIM_CODES).index(0)]) / slope
+    noise = echoed(log, "noise")[-1]
+
+    result.update({
+        "operating_point": operating,
+        "frequency_hz": frequency.tolist(),
+        "ctle_gain": [[h.real.tolist(), h.imag.tolist()] for h in gains],
+        "input_impedance": [impedances[0].real.tolist(), impedances[0].imag.tolist()],
+        "short_ohm": float(short_ohm),
+        "summer_in_mv": (1e3 * x).tolist(),
+        "summer_out_mv": (1e3 * y_even).tolist(),
+        "summer_gain": slope,
+        "summer_ac_gain": gain,
+        "summer_pole_hz": pole,
+        "tap_mv": (1e3 * tap).tolist(),
+        "trim_mv": (1e3 * trim).tolist(),
+        "front_end_noise_mv": 1e3 * noise / slope,
+    })
+    return result
+
+
+# bias wake deck
+
+def wake_deck(setup, folder):
+    stop = EN_FALL + IDLE + WAKE_WINDOW
+    edge = 100e-12
+    lines = [f"* grorx model fit, bias wake, {setup.corner}"]
+    lines += setup.lines()
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "std_cells.spice").write_text(std_cell("sky130_fd_sc_hd__buf_2") + "\n")
+    lines += [f".include {Path(folder).resolve()}/std_cells.spice", ""]
+    lines += [
+        "vsup vdd 0 {vdd}",
+        "vground vss 0 0",
+        "",
+        "* enable from a logic buffer",
+        f"ven en_in 0 pwl(0 {{vdd}} {EN_FALL:.4g} {{vdd}} {EN_FALL + edge:.4g} 0"
+        f" {EN_FALL + IDLE:.4g} 0 {EN_FALL + IDLE + edge:.4g} {{vdd}})",
+        "xen en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2",
+        "cw_en en vss 20f",
+        "",
+        "xbias en ib_ctle ib_sum_e ib_sum_o ib_tap_e ib_tap_o ib_trim_de ib_trim_ee ib_trim_do ib_trim_eo vdd vss bias",
+        "xctle inp inn ctp ctn vdd vdd vss ib_ctle vdd vss ctle",
+        "cw_ctp ctp vss 20f",
+        "cw_ctn ctn vss 20f",
+        "xsum_e ctp ctn sep sen ib_sum_e vdd vss summer",
+        "xtap_e vdd vss vss vss vss vss vss vss sep sen ib_tap_e vdd vss tap_dac",
+        "xsum_o ctp ctn sop son ib_sum_o vdd vss summer",
+        "xtap_o vdd vss vss vss vss vss vss vss sop son ib_tap_o vdd vss tap_dac",
+    ]
+    for slicer in ("de", "ee", "do", "eo"):
+        lines.append(f"xtrim_{slicer} vss vss vss vss vss vss vss vss ib_trim_{slicer} tr{slicer}p tr{slicer}n vdd vss trim_dac")
+    # each consumer's current, seen as the drop across its own load
+    drops = [("ctle", "v(vdd)-(v(ctp)+v(ctn))/2"), ("summer_e", "v(vdd)-(v(sep)+v(sen))/2"),
+             ("summer_o", "v(vdd)-(v(sop)+v(son))/2")]
+    drops += [(f"trim_{slicer}", f"v(vdd)-v(xtrim_{slicer}.tc)") for slicer in ("de", "ee", "do", "eo")]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {stop:.4g} 0 2n"]
+    names = []
+    for name, expression in drops:
+        lines.append(f"let drop_{name} = {expression}")
+        names.append(f"drop_{name}")
+    lines += ["wrdata wake.txt v(en) " + " ".join(names), "quit", ".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def wake_time(time, enable, drops, vdd, reference_before=EN_FALL, rise_after=EN_FALL + IDLE / 2,
+              tolerance=WAKE_TOLERANCE):
+    """Seconds from the enable's mid-rail rise to the last time any consumer is off its running value."""
+    time = np.asarray(time, dtype=float)
+    enable = np.asarray(enable, dtype=float)
+    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) < 0):
+        raise FitError("wake trace needs increasing time samples")
+    rising = np.nonzero((enable[:-1] < vdd / 2) & (enable[1:] >= vdd / 2) & (time[1:] > rise_after))[0]
+    if len(rising) == 0:
+        raise FitError("enable never rises after the idle")
+    index = rising[0]
+    fraction = (vdd / 2 - enable[index]) / (enable[index + 1] - enable[index])
+    t_rise = time[index] + fraction * (time[index + 1] - time[index])
+    running = time < reference_before
+    if running.sum() < 2:
+        raise FitError("no samples before the enable falls")
+    window = time[-1] - t_rise
+    last_off = t_rise
+    for drop in drops:
+        drop = np.asarray(drop, dtype=float)
+        if drop.shape != time.shape or not np.all(np.isfinite(drop)):
+            raise FitError("a consumer trace does not match the time samples")
+        level = drop[running].mean()
+
+        # a reference that never started has nothing to wake to
+        if level <= MIN_DROP:
+            return float(window), False
+        miss = np.abs(drop - level) - tolerance * level
+        after = np.nonzero((miss > 0) & (time >= t_rise))[0]
+        if len(after):
+            index = after[-1]
+            if index + 1 < len(time):
+                fraction = miss[index] / (miss[index] - miss[index + 1])
+                last_off = max(last_off, time[index] + fraction * (time[index + 1] - time[index]))
+            else:
+                last_off = time[-1]
+
+    # a consumer still off at the end never woke, so the wake is the whole window
+    if last_off >= time[-1]:
+        return float(window), False
+    return float(last_off - t_rise), True
+
+
+def fit_wake(setup, folder):
+    """Wake time of the bias and its consumers after an idle."""
+    folder = Path(folder)
+    deck, names = wake_deck(setup, folder)
+    log, cpu = simulate(deck, folder, "wake")
+    table = read_table(folder / "wake.txt", 2 + len(names))
+    seconds, woke = wake_time(table[:, 0], table[:, 1], [table[:, 2 + i] for i in range(len(names))], setup.vdd)
+    return {"wake_s": seconds, "wake_settled": woke, "wake_window_s": WAKE_WINDOW, "cpu_s": cpu}
+
+
+def fit(setup, folder):
+    """Simulates the blocks at the setup's corner and returns the model's parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    front = fit_front_end(setup, folder / "front_end")
+    wake = fit_wake(setup, folder / "wake")
+    slicer_noise = SLICER_NOISE_MV / front["summer_gain"]
+    noise = math.hypot(front["front_end_noise_mv"], slicer_noise)
+    params = {
+        "format": model_params.FORMAT,
+        "corner": setup.corner,
+        "vdd": setup.vdd,
+        "temp": setup.temp,
+        "frequency_hz": front["frequency_hz"],
+        "ctle_gain": front["ctle_gain"],
+        "input_impedance": front["input_impedance"],
+        "short_ohm": front["short_ohm"],
+        "summer_in_mv": front["summer_in_mv"],
+        "summer_out_mv": front["summer_out_mv"],
+        "summer_gain": front["summer_gain"],
+        "summer_pole_hz": front["summer_pole_hz"],
+        "tap_mv": front["tap_mv"],
+        "trim_mv": front["trim_mv"],
+        "tap_delay_s": TAP_DELAY,
+        "noise_mv": noise,
+        "front_end_noise_mv": front["front_end_noise_mv"],
+        "slicer_noise_mv": slicer_noise,
+        "slicer_offset_mv": {"de": 0.0, "ee": 0.0, "do": 0.0, "eo": 0.0},
+        "ctle_offset_mv": 0.0,
+        "wake_s": wake["wake_s"],
+        "wake_settled": wake["wake_settled"],
+        "operating_point": front["operating_point"],
+        "fit_cpu_s": front["cpu_s"] + wake["cpu_s"],
+    }
+    return model_params.Params(params)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python benches/modelbench.py")
+    parser.add_argument("--corner", choices=["tt", "ss", "ff"], default="tt")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--write", metavar="JSON", required=True)
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or ROOT / "build/modelfit" / args.corner)
+    params = fit(Setup.standalone(args.corner), folder)
+    command = f"python benches/modelbench.py --corner {args.corner} --write {args.write}"
+    model_params.save(model_params.Params({"generated_by": command, **params}), args.write)
+    print(f"fit cpu_s = {params['fit_cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

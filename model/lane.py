@@ -1,0 +1,429 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import channel, sources
+
+UI = 625e-12
+EDGE = 60e-12
+BITS_PER_WORD = 8
+WORD_CLOCK = BITS_PER_WORD * UI
+PIPELINE_WORDS = 3
+LAUNCH_PEAK = 0.4
+SOURCE_LEG = 50.0
+COUPLING = 100e-9
+
+OVERSAMPLE = 32
+EYE_OVERSAMPLE = 64
+FFT_POINTS = 1 << 14
+PRE_CURSORS = 3
+POST_CURSORS = 60
+POLE_SPAN = 8
+WINDOW = np.arange(8)[:, None] + np.arange(POST_CURSORS + PRE_CURSORS + 1)[None, :]
+
+# bit positions of one word in time order, oldest first: odd decisions go to data[7:4]
+WORD_ORDER = (4, 0, 5, 1, 6, 2, 7, 3)
+FAR_END_STATES = ("idle", "data", "held")
+SLICERS = ("de", "ee", "do", "eo")
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Controls:
+    bias_en: int = 0
+    short: int = 0
+    boost: int = 0
+    tap_e: int = 0
+    tap_o: int = 0
+    trim_de: int = 0
+    trim_ee: int = 0
+    trim_do: int = 0
+    trim_eo: int = 0
+
+    def __post_init__(self):
+        limits = {"bias_en": (0, 1), "short": (0, 1), "boost": (0, 3), "tap_e": (-31, 31), "tap_o": (-31, 31),
+                  "trim_de": (-127, 127), "trim_ee": (-127, 127), "trim_do": (-127, 127), "trim_eo": (-127, 127)}
+        for name, (low, high) in limits.items():
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
+                raise ModelError(f"{name} must be an integer from {low} to {high}, got {value!r}")
+
+
+def _interpolate(frequency, table_frequency, real, imag):
+    # log-frequency interpolation, held flat outside the simulated band
+    table_frequency = np.asarray(table_frequency, dtype=float)
+    axis = np.log(np.clip(frequency, table_frequency[0], table_frequency[-1]))
+    return (np.interp(axis, np.log(table_frequency), np.asarray(real, dtype=float))
+            + 1j * np.interp(axis, np.log(table_frequency), np.asarray(imag, dtype=float)))
+
+
+def channel_abcd(frequency):
+    """Leg ABCD of the channel between its pads, from the exact RLGC model."""
+    line = channel.line_abcd(frequency, channel.LENGTH, channel.series_impedance(frequency),
+                             channel.shunt_admittance(frequency))
+    return channel.cascade(channel.pad_abcd(frequency), channel.via_abcd(frequency), line,
+                           channel.via_abcd(frequency), channel.pad_abcd(frequency))
+
+
+def pole_kernel(pole_hz, step):
+    """Samples of a one-pole response to a linearly interpolated input, newest first."""
+    tau = 1 / (2 * math.pi * pole_hz)
+    count = max(2, int(math.ceil(POLE_SPAN * tau / step)) + 1)
+    fine = 32
+    s = (np.arange(count * fine) + 0.5) * step / fine
+    decay = np.exp(-s / tau) / tau * step / fine
+    position = s / step
+    kernel = np.zeros(count)
+    below = np.floor(position).astype(int)
+    weight = position - below
+    np.add.at(kernel, below, decay * (1 - weight))
+    upper = below + 1 < count
+    np.add.at(kernel, below[upper] + 1, decay[upper] * weight[upper])
+    return kernel / kernel.sum()
+
+
+class FrontEnd:
+    """Channel, CTLE and summer of one corner, reduced to sampled pulse responses."""
+
+    def __init__(self, params):
+        self.params = params
+        self.step = UI / OVERSAMPLE
+        self.summer_gain = float(params["summer_gain"])
+        self.summer_in = np.asarray(params["summer_in_mv"], dtype=float)
+        self.summer_out = np.asarray(params["summer_out_mv"], dtype=float)
+        self.summer_zero = float(np.interp(0.0, self.summer_in, self.summer_out))
+        self.pole_hz = float(params["summer_pole_hz"])
+        self.tap_mv = np.asarray(params["tap_mv"], dtype=float)
+        self.trim_mv = np.asarray(params["trim_mv"], dtype=float)
+        self.short_ohm = float(params["short_ohm"])
+        self.tap_list = self.tap_mv.tolist()
+        self.trim_list = self.trim_mv.tolist()
+
+        table = np.asarray(params["frequency_hz"], dtype=float)
+        impedance = _interpolate(np.array([0.0]), table, *params["input_impedance"])[0]
+        self.input_ohm = float(impedance.real)
+        self.line_ohm = 2 * channel.R_DC * channel.LENGTH
+        self._cache = {}
+        self.dc_gains = [self._dc_gain(boost) for boost in range(4)]
+        self.transfers = [self._dc_transfer(short) for short in (0, 1)]
+
+    def _dc_transfer(self, short):
+        load = self.input_ohm if not short else 1 / (1 / self.input_ohm + 1 / self.short_ohm)
+        total = 2 * SOURCE_LEG + self.line_ohm + load
+        tau = total * COUPLING / 2
+        return load / total, 1 - math.exp(-WORD_CLOCK / tau)
+
+    def dc_transfer(self, short):
+        """Pad over open-circuit source at dc, and the share of the coupling step that one word clock closes."""
+        return self.transfers[short]
+
+    def coupling_tau(self, short):
+        load = self.input_ohm if not short else 1 / (1 / self.input_ohm + 1 / self.short_ohm)
+        return (2 * SOURCE_LEG + self.line_ohm + load) * COUPLING / 2
+
+    def spectrum(self, boost, short, oversample):
+        step = UI / oversample
+        frequency = np.fft.rfftfreq(FFT_POINTS, step)
+        table = np.asarray(self.params["frequency_hz"], dtype=float)
+        impedance = _interpolate(frequency, table, *self.params["input_impedance"])
+        if short:
+            impedance = 1 / (1 / impedance + 1 / self.short_ohm)
+        leg = impedance / 2
+        a, b, c, d = channel_abcd(frequency)
+        pad = leg / (a * leg + b + SOURCE_LEG * (c * leg + d))
+        gain = _interpolate(frequency, table, *self.params["ctle_gain"][boost])
+        launched = 2 * LAUNCH_PEAK * channel.trapezoid_spectrum(frequency, UI, EDGE)
+        return frequency, launched * pad * gain
+
+    def dc_gain(self, boost):
+        return self.dc_gains[boost]
+
+    def _dc_gain(self, boost):
+        table = np.asarray(self.params["frequency_hz"], dtype=float)
+        return float(_interpolate(np.array([0.0]), table, *self.params["ctle_gain"][boost])[0].real)
+
+    def pulse(self, boost, short, oversample):
+        """CTLE output for one launched bit, on a grid that puts the summer's peak on a sample.
+
+        The peak is found with the short off, so asserting the short leaves the sampling phase alone.
+        """
+        step = UI / oversample
+        frequency, spectrum = self.spectrum(boost, short, oversample)
+        kernel = pole_kernel(self.pole_hz, step)
+        _, open_spectrum = self.spectrum(boost, 0, oversample)
+        wave = np.fft.irfft(open_spectrum, FFT_POINTS) / step
+        summer = np.convolve(wave, kernel)[:FFT_POINTS]
+        peak = int(np.argmax(summer))
+        y0, y1, y2 = summer[peak - 1: peak + 2]
+        curvature = y0 - 2 * y1 + y2
+        shift = 0.0 if curvature == 0 else 0.5 * (y0 - y2) / curvature
+        advance = shift * step
+        wave = np.fft.irfft(spectrum * np.exp(2j * np.pi * frequency * advance), FFT_POINTS) / step
+        return wave, peak
+
+    def word_taps(self, boost, short):
+        """Pulse samples for the word engine ([bit offset, pole memory], newest bit last), the pole
+        kernel, and the pulse's tail beyond POST_CURSORS as its sum and its decay a bit."""
+        key = (boost, short)
+        if key not in self._cache:
+            wave, peak = self.pulse(boost, short, OVERSAMPLE)
+            older = wave[peak + (POST_CURSORS + 1) * OVERSAMPLE::OVERSAMPLE]
+            tail = 1e3 * float(older.sum())
+            centroid = float((np.arange(len(older)) * older).sum() / older.sum()) if tail > 0 else 0.0
+            decay = centroid / (1 + centroid)
+            kernel = pole_kernel(self.pole_hz, self.step)
+            memory = len(kernel)
+            offsets = np.arange(-POST_CURSORS, PRE_CURSORS + 1)
+            taps = np.empty((len(offsets), memory))
+            for row, offset in enumerate(offsets):
+                # a bit that is `offset` newer than the sampled one peaks offset ui later
+                index = peak - offset * OVERSAMPLE - np.arange(memory)
+                index = index[::-1]
+                taps[row] = wave[index]
+            self._cache[key] = (taps * 1e3, kernel[::-1].copy(), tail, decay)
+        return self._cache[key]
+
+    def summer(self, ctle_mv):
+        return np.interp(ctle_mv, self.summer_in, self.summer_out) - self.summer_zero
+
+    def tap(self, code):
+        return float(self.tap_mv[code + 31])
+
+    def trim(self, code):
+        return float(self.trim_mv[code + 127])
+
+
+class LaneModel:
+    """The lane bit by bit: far end, channel, CTLE, summers with their tap, four slicers, demultiplexers."""
+
+    def __init__(self, params, seed=1):
+        if seed is None or isinstance(seed, bool) or not isinstance(seed, int):
+            raise ModelError(f"seed must be an integer, got {seed!r}")
+        self.params = params
+        self.front = FrontEnd(params)
+        self.rng = np.random.default_rng(seed)
+        self.far_end = "idle"
+        self.extra_offset_mv = {"de": 0.0, "ee": 0.0, "do": 0.0, "eo": 0.0, "ctle": 0.0}
+        self.noise_mv = float(params["noise_mv"])
+        self.slicer_noise_mv = float(params.get("slicer_noise_mv", params["noise_mv"]))
+        self.offset_mv = {name: float(params["slicer_offset_mv"][name]) for name in SLICERS}
+        self.ctle_offset_mv = float(params["ctle_offset_mv"])
+        self.wake_s = float(params["wake_s"])
+        tau = 1 / (2 * math.pi * self.front.pole_hz)
+        self.tap_settle = 1 - math.exp(-max(UI - float(params["tap_delay_s"]), 0.0) / tau)
+
+        self.prbs = np.array(sources.prbs7(127), dtype=np.int8)
+        self.prbs_position = 0
+        self.last_level = -1
+        span = POST_CURSORS + PRE_CURSORS + BITS_PER_WORD
+        self.levels = np.zeros(span)
+        self.bits = np.zeros(span, dtype=np.int8)
+        self.ahead = False
+        self.cap_volts = 0.0
+        self.summer_mv = [0.0] * BITS_PER_WORD
+        self.tail_level = 0.0
+        self.tail_decay = 0.0
+        self.clock = 0
+        self.bias_since = None
+        self.last_even = self.before_even = self.last_odd = self.before_odd = -1
+        self.pipeline = [(0, 0, bytes(BITS_PER_WORD))] * PIPELINE_WORDS
+        self._sent = bytearray()
+        self._noise = []
+        self._noise_index = 0
+
+    @property
+    def sent_bits(self):
+        """Far-end bits in the order and alignment of the serialized output words (0 where nothing was sent)."""
+        return np.frombuffer(bytes(self._sent), dtype=np.uint8)
+
+    def _far_end_bits(self, count):
+        if self.far_end == "data":
+            index = (self.prbs_position + np.arange(count)) % len(self.prbs)
+            self.prbs_position = int(index[-1] + 1) % len(self.prbs)
+            bits = self.prbs[index]
+            self.last_level = 2 * int(bits[-1]) - 1
+            return 2.0 * bits - 1, bits
+        if self.far_end == "held":
+            return np.full(count, float(self.last_level)), np.full(count, int(self.last_level > 0), dtype=np.int8)
+        if self.far_end == "idle":
+            return np.zeros(count), np.zeros(count, dtype=np.int8)
+        raise ModelError(f"far_end must be one of {', '.join(FAR_END_STATES)}, got {self.far_end!r}")
+
+    def _advance_far_end(self):
+        # the buffer holds POST_CURSORS old bits, this word's 8 and PRE_CURSORS ahead
+        if not self.ahead:
+            self.levels[-PRE_CURSORS:], self.bits[-PRE_CURSORS:] = self._far_end_bits(PRE_CURSORS)
+            self.ahead = True
+        levels, bits = self._far_end_bits(BITS_PER_WORD)
+        for level in self.levels[:BITS_PER_WORD].tolist():
+            self.tail_level = self.tail_decay * self.tail_level + (1 - self.tail_decay) * level
+        self.levels = np.concatenate([self.levels[BITS_PER_WORD:], levels])
+        self.bits = np.concatenate([self.bits[BITS_PER_WORD:], bits])
+
+    def _draw_noise(self):
+        if self._noise_index >= len(self._noise):
+            self._noise = (self.rng.standard_normal((4096, 2 * BITS_PER_WORD)) * self.noise_mv).tolist()
+            self._noise_index = 0
+        row = self._noise[self._noise_index]
+        self._noise_index += 1
+        return row
+
+    def word(self, controls):
+        """One 200 MHz word clock: returns data[7:0] and err[7:0] decided PIPELINE_WORDS clocks earlier.
+
+        While bias_en is low, and for wake_s after it rises, the summers carry no current and the trim
+        DACs are off, so each slicer decides on its own offset and noise alone.
+        """
+        if not isinstance(controls, Controls):
+            raise ModelError("controls must be a Controls")
+        front = self.front
+        taps, kernel, tail, self.tail_decay = front.word_taps(controls.boost, controls.short)
+        self._advance_far_end()
+        extra = self.extra_offset_mv
+        try:
+            offsets = [self.offset_mv[name] + float(extra[name]) for name in SLICERS]
+            ctle_extra = float(extra["ctle"])
+        except KeyError as error:
+            raise ModelError(f"extra_offset_mv lacks {error}") from None
+
+        # bias and its wake
+        start = self.clock * WORD_CLOCK
+        if controls.bias_en:
+            if self.bias_since is None:
+                self.bias_since = start
+        else:
+            self.bias_since = None
+
+        # board coupling capacitors, charged toward the far end's mean level
+        transfer, decay = front.dc_transfer(controls.short)
+        target = 2 * LAUNCH_PEAK * float(self.levels[POST_CURSORS:POST_CURSORS + BITS_PER_WORD].sum()) / BITS_PER_WORD
+        self.cap_volts += (target - self.cap_volts) * decay
+        dc_gain = front.dc_gain(controls.boost)
+        shift_mv = (-1e3 * self.cap_volts * transfer + self.ctle_offset_mv + ctle_extra) * dc_gain
+
+        # summer output at each sampling instant, with the pulse's long tail on the older bits
+        ctle = self.levels[WINDOW] @ taps
+        ctle += shift_mv + tail * self.tail_level
+        summer = (front.summer(ctle) @ kernel).tolist()
+        self.summer_mv = summer
+
+        noise = self._draw_noise()
+        gain = front.summer_gain
+        settle = self.tap_settle
+        trims = [front.trim_list[controls.trim_de + 127], front.trim_list[controls.trim_ee + 127],
+                 front.trim_list[controls.trim_do + 127], front.trim_list[controls.trim_eo + 127]]
+        shift = [gain * (offset + trim) for offset, trim in zip(offsets, trims)]
+        tap_even = front.tap_list[controls.tap_e + 31]
+        tap_odd = front.tap_list[controls.tap_o + 31]
+        bias_since = self.bias_since
+        scale = self.slicer_noise_mv / self.noise_mv if self.noise_mv else 0.0
+        last_even, before_even = self.last_even, self.before_even
+        last_odd, before_odd = self.last_odd, self.before_odd
+        data = 0
+        err = 0
+        for position in range(BITS_PER_WORD):
+            column = WORD_ORDER[position]
+            valid = bias_since is not None and start + position * UI - bias_since >= self.wake_s
+            odd = position % 2 == 0
+            if valid:
+                if odd:
+                    level = summer[position] - tap_odd * (last_even * settle + before_even * (1 - settle))
+                    data_in = level + shift[2] + gain * noise[2 * position]
+                    error_in = level + shift[3] + gain * noise[2 * position + 1]
+                else:
+                    level = summer[position] - tap_even * (last_odd * settle + before_odd * (1 - settle))
+                    data_in = level + shift[0] + gain * noise[2 * position]
+                    error_in = level + shift[1] + gain * noise[2 * position + 1]
+            else:
+                # no tail current: the summer output is flat and the trim dacs are off
+                first, second = (2, 3) if odd else (0, 1)
+                data_in = offsets[first] + noise[2 * position] * scale
+                error_in = offsets[second] + noise[2 * position + 1] * scale
+            decision = 1 if data_in > 0 else -1
+            if odd:
+                before_odd, last_odd = last_odd, decision
+            else:
+                before_even, last_even = last_even, decision
+            if decision > 0:
+                data |= 1 << column
+            if error_in > 0:
+                err |= 1 << column
+        self.last_even, self.before_even = last_even, before_even
+        self.last_odd, self.before_odd = last_odd, before_odd
+
+        self.pipeline.append((data, err, self.bits[POST_CURSORS:POST_CURSORS + BITS_PER_WORD].tobytes()))
+        data, err, bits = self.pipeline.pop(0)
+        self._sent += bits
+        self.clock += 1
+        return data, err
+
+
+# eye and levels at the even summer output
+
+def _circular(signal, kernel, lead):
+    """Circular convolution of a periodic record with a response whose time zero sits at index lead."""
+    wrapped = np.zeros(len(signal))
+    np.add.at(wrapped, (np.arange(len(kernel)) - lead) % len(signal), kernel)
+    return np.fft.irfft(np.fft.rfft(signal) * np.fft.rfft(wrapped), len(signal))
+
+
+def eye_samples(front, codes, bits):
+    """Even summer output over whole PRBS7 periods in steady state, the even sample indices and their sent levels.
+
+    The record repeats, so it is convolved circularly and laid out three times, and the instants are
+    taken from the middle copy.
+    """
+    boost = codes["boost"]
+    oversample = EYE_OVERSAMPLE
+    step = UI / oversample
+    wave, peak = front.pulse(boost, 0, oversample)
+    count = 2 * 127 * math.ceil(bits / 254)
+    levels = 2 * np.array(sources.prbs7(count), dtype=float) - 1
+    impulses = np.zeros(count * oversample)
+    impulses[::oversample] = levels
+    ctle = _circular(impulses, wave, peak) * 1e3
+    ctle += float(front.params["ctle_offset_mv"]) * front.dc_gain(boost)
+    kernel = pole_kernel(front.pole_hz, step)
+    summer = _circular(front.summer(ctle), kernel, 0)
+
+    # odd bits sit at even indices, and each holds the even tap until the next odd decision,
+    # taken as the sent bit
+    delay = int(round(float(front.params["tap_delay_s"]) / step))
+    feedback = np.zeros(len(ctle))
+    for index in range(0, count, 2):
+        begin = index * oversample + delay
+        feedback[np.arange(begin, begin + 2 * oversample) % len(feedback)] = levels[index]
+    output = summer - front.tap(codes["tap_even"]) * _circular(feedback, kernel, 0)
+
+    # even decisions are the odd bit indices
+    output = np.tile(output, 3)
+    time = np.arange(len(output)) * step
+    even = np.arange(1, count, 2)
+    return time, output, (count + even) * oversample, levels[even]
+
+
+def model_eye(params, codes, bits=4 * 127):
+    """Eye at the even summer output folded at 2 UI on the even sampling instant, with its levels."""
+    from model import measure
+
+    if not isinstance(bits, int) or bits < 2 * 127:
+        raise ModelError("the eye needs at least two PRBS7 periods")
+    missing = [name for name in ("boost", "tap_even") if name not in codes]
+    if missing:
+        raise ModelError(f"codes lack {', '.join(missing)}")
+    front = FrontEnd(params)
+    time, output, samples, levels = eye_samples(front, codes, bits)
+    height, width, _, _ = measure.eye(time, output / 1e3, time[samples], levels.astype(int), ui=UI)
+    at_instant = output[samples]
+    ones = at_instant[levels > 0]
+    return {
+        "height_mv": 1e3 * height,
+        "width_ui": width,
+        "level_median_mv": float(np.median(ones)),
+        "level_inner_mv": float(np.quantile(ones, 1 / 16)),
+        "bits": len(levels) * 2,
+    }
