@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup channel lane sweep test check plots clean
+.PHONY: all setup channel lane sweep test check plots clean crossed
 
 all: check
 
@@ -24,6 +24,9 @@ lane: setup channel
 
 sweep: setup channel
 	$(PYTHON) benches/sweep.py --corner tt --out tests/cases/code_sweep.csv
+
+crossed: setup
+	$(PYTHON) benches/crossed.py --out tests/cases/crossed_corners.csv
 
 test: setup channel
 	$(PYTHON) -m pytest -q tests

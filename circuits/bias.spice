@@ -28,6 +28,14 @@ xsu2 kick nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xsu3 kick en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * pulls pb toward nb out of the zero-current state
 xsu4 pb kick nb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum inverter, kick only has a weak pull-up to drive
+xsu5 kickb kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* minimum inverter
+xsu6 kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Feeds nb from vdd during the kick, long so that the feed stays small. At ss and -40 C the two
+* diodes that xsu4 puts in series need about vdd, so xsu4 alone leaves nb below the release
+* threshold of xsu2.
+xsu7 nb kickb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * disable
 * parks pb at vdd, so every pmos is off

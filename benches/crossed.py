@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import hashlib
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = "sky130A/libs.tech/combined"
+LEAVES = ["bias", "ctle", "summer", "tap_dac", "slicer", "trim_dac", "sr_latch", "clkbuf", "dff"]
+BENCHES = ["input", "ctle", "tap_loop", "demux", "trim"]
+CONFIG = ROOT / "signoff/grorx.toml"
+OUT = ROOT / "tests/cases/crossed_corners.csv"
+COLUMNS = ["crossing", "process", "vdd", "temp", "res", "cap", "bench", "row", "figure", "value",
+           "min", "max", "result"]
+
+# the locked corners, for reruns of a mended block with the same header
+LOCKED = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"},
+    "ss": {"process": "ss", "vdd": 1.71, "temp": 105, "res": "high", "cap": "high"},
+    "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
+}
+
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    "ff_hot": {"process": "ff", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low"},
+    "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low"},
+    "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
+}
+
+SPICEINIT = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
+             "set num_threads=1"]
+
+
+def conditions(name):
+    if name in CROSSINGS:
+        return CROSSINGS[name]
+    if name in LOCKED:
+        return LOCKED[name]
+    raise ValueError(f"unknown crossing {name!r}")
+
+
+def header(name, corner, circuits=ROOT / "circuits"):
+    """Kit files for one set of conditions, in the order of the kit's own library sections."""
+    process, res, cap = corner["process"], corner["res"], corner["cap"]
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"unknown process {process!r}")
+    if res not in ("typical", "low", "high") or cap not in ("typical", "low", "high"):
+        raise ValueError(f"unknown res or cap corner {res!r}, {cap!r}")
+    if (res == "typical") != (cap == "typical"):
+        raise ValueError("the kit has no typical res with a low or high cap")
+    kit = PDK_ROOT / KIT
+    nominal = {"typical": "nom"}
+    lines = [f"* crossed {name}: {process}, {corner['vdd']:g} V, {corner['temp']:g} C, res {res}, cap {cap}"]
+    lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+              ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {kit}/continuous/parameters_fet_{process}.spice",
+              f".include {kit}/continuous/parameters_res_{nominal.get(res, res)}.spice",
+              f".include {kit}/continuous/parameters_cap_{nominal.get(cap, cap)}.spice"]
+    lines += [f".include {kit}/continuous/models_{part}.spice"
+              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {kit}/corners/{process}.spice",
+              f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {kit}/rescap/res_{res}__cap_{cap}__lin.spice"]
+    lines += [".option seed=1", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    lines += [f".include {circuits}/{leaf}.spice" for leaf in LEAVES]
+    return lines
+
+
+def deck_text(name, corner, bench, circuits=ROOT / "circuits", source=None):
+    if source is None:
+        source = (ROOT / "benches" / f"{bench}.sp").read_text()
+    body = source.split("\n", 1)[1] if "\n" in source else ""
+    body = body.replace("$ROOT/circuits/", f"{circuits}/").replace("$ROOT", str(ROOT))
+    return "\n".join(header(name, corner, circuits)) + "\n" + body
+
+
+def snapshot(folder):
+    """Copies every circuit into the run folder, so that one pass sees one state of the tree."""
+    target = folder.resolve() / "circuits"
+    target.mkdir(parents=True, exist_ok=True)
+    digests = []
+    for path in sorted((ROOT / "circuits").glob("*.spice")):
+        text = path.read_bytes()
+        (target / path.name).write_bytes(text)
+        digests.append(f"{path.stem} {hashlib.sha256(text).hexdigest()[:10]}")
+    return target, digests
+
+
+def rows(config=CONFIG):
+    """Every gating row of the configuration and its limits, keyed by bench, and each bench's may_fail."""
+    found = {}
+    tolerated = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        data = tomllib.loads(path.read_text())
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        for bench in data.get("bench", []):
+            tolerated[bench["name"]] = list(bench.get("may_fail", []))
+        for spec in data.get("spec", []):
+            if spec.get("stretch") or ("min" not in spec and "max" not in spec):
+                continue
+            bench, _, figure = spec["figure"].partition(".")
+            found.setdefault(bench, []).append({"row": spec["name"], "figure": figure,
+                                                "min": spec.get("min"), "max": spec.get("max")})
+    return found, tolerated
+
+
+def echoed(deck):
+    """Figure names that a deck echoes as 'name = value'."""
+    return list(dict.fromkeys(re.findall(r'^\s*echo\s+"?([A-Za-z_]\w*) = ', deck, re.M)))
+
+
+def figures(log, names):
+    """The last value printed under each name; a name printed but not a number raises."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{match.group(1)} is not finite: {match.group(2)!r}")
+        values[match.group(1)] = value
+    return values
+
+
+def failure(log, returncode, may_fail=()):
+    """Why a run is void, or None. A failed measure of a name in may_fail is expected."""
+    if returncode != 0:
+        return f"ngspice exit {returncode}"
+    for match in re.finditer(r"^\s*Error\b.*", log, re.M):
+        measure = re.match(r"\s*Error: measure\s+(\w+)\s", match.group(0))
+        if not measure or measure.group(1) not in may_fail:
+            return match.group(0).strip()
+    for pattern in ( r".*simulation\(s\) aborted.*", r".*[Tt]imestep too small.*",
+                    r".*no such vector.*", r".*singular matrix.*"):
+        match = re.search(pattern, log, re.M)
+        if match:
+            return match.group(0).strip()
+    return None
+
+
+def judge(value, low, high):
+    if value is None:
+        return "fail"
+    if low is not None and value < low:
+        return "fail"
+    if high is not None and value > high:
+        return "fail"
+    return "pass"
+
+
+def table(name, corner, bench, bench_rows, names, log, returncode, may_fail=()):
+    base = {"crossing": name, "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+            "res": corner["res"], "cap": corner["cap"], "bench": bench}
+    out = []
+    reason = failure(log, returncode, may_fail)
+    values = {}
+    if reason is None:
+        try:
+            values = figures(log, set(names) | {row["figure"] for row in bench_rows})
+        except ValueError as error:
+            reason = str(error)
+    for row in bench_rows:
+        value = values.get(row["figure"])
+        if reason:
+            result = "fail: " + reason
+        elif value is None:
+            result = "fail: not printed"
+        else:
+            result = judge(value, row["min"], row["max"])
+        out.append(dict(base, row=row["row"], figure=row["figure"], value="" if value is None else f"{value:.6g}",
+                        min="" if row["min"] is None else row["min"], max="" if row["max"] is None else row["max"],
+                        result=result))
+    gated = {row["figure"] for row in bench_rows}
+    for figure in names:
+        if figure in gated or figure not in values:
+            continue
+        out.append(dict(base, row="", figure=figure, value=f"{values[figure]:.6g}", min="", max="",
+                        result="recorded"))
+    if not bench_rows and reason:
+        out.append(dict(base, row="", figure="", value="", min="", max="", result="fail: " + reason))
+    return out
+
+
+def run(name, bench, folder, bench_rows, may_fail, circuits, source):
+    corner = conditions(name)
+    work = folder / name / bench
+    work.mkdir(parents=True, exist_ok=True)
+    deck = deck_text(name, corner, bench, circuits, source)
+    (work / "run.sp").write_text(deck)
+    (work / ".spiceinit").write_text("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(work))
+    with open(work / "run.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, env=env, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    log = (work / "run.log").read_text(errors="replace")
+    out = table(name, corner, bench, bench_rows, echoed(deck), log, result.returncode, may_fail)
+    worst = [row for row in out if row["result"] != "pass" and row["result"] != "recorded"]
+    print(f"{name} {bench}: " + ", ".join(f"{row['figure']}={row['value']}" for row in out)
+          + (" FAIL" if worst else ""), flush=True)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="short benches at the crossed corners")
+    parser.add_argument("--crossing", default=",".join(CROSSINGS), help="names, with commas between them")
+    parser.add_argument("--bench", default=",".join(BENCHES), help="names, with commas between them")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--folder", type=Path, default=ROOT / "build/crossed")
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+
+    names = args.crossing.split(",")
+    benches = args.bench.split(",")
+    for name in names:
+        conditions(name)
+    for bench in benches:
+        if bench not in BENCHES:
+            raise SystemExit(f"unknown bench {bench!r}")
+    gating, tolerated = rows()
+    circuits, digests = snapshot(args.folder)
+    sources = {bench: (ROOT / "benches" / f"{bench}.sp").read_text() for bench in benches}
+
+    # longest benches first, so the pool ends together
+    jobs = [(name, bench) for bench in sorted(benches, key=BENCHES.index, reverse=True) for name in names]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run(job[0], job[1], args.folder, gating.get(job[1], []),
+                                                      tolerated.get(job[1], []), circuits,
+                                                      sources[job[1]]), jobs))
+
+    order = list(CROSSINGS) + list(LOCKED)
+    lines = [row for result in results for row in result]
+    lines.sort(key=lambda row: (order.index(row["crossing"]), BENCHES.index(row["bench"])))
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    command = f"benches/crossed.py --crossing {','.join(names)} --bench {','.join(benches)}"
+    with open(args.out, "w", newline="") as handle:
+        handle.write(f"# generated by {command} (make crossed): short benches at crossed corners, "
+                     "schematic, one ngspice a run\n")
+        handle.write("# circuits (sha256): " + ", ".join(digests) + "\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(lines)
+
+    failed = [row for row in lines if row["result"].startswith("fail")]
+    print(f"{len(failed)} of {sum(1 for row in lines if row['row'])} rows fail; written to {args.out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+[[spec]]
+name = "boost"
+figure = "ctle.boost_db"
+min = 

@@ -1,0 +1,198 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import crossed  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+KIT_LIBRARY = crossed.PDK_ROOT / crossed.KIT / "sky130.lib.spice"
+
+
+def kit_section(name):
+    """The include lines of one section of the kit's own library, as absolute paths."""
+    text = KIT_LIBRARY.read_text()
+    match = re.search(rf"^\.lib {name}\n(.*?)^\.endl {name}", text, re.S | re.M)
+    assert match, f"section {name} not in {KIT_LIBRARY}"
+    folder = KIT_LIBRARY.parent
+    return [f".include {folder}/{path}" for path in re.findall(r"^\.include (\S+)", match.group(1), re.M)]
+
+
+def kit_includes(lines):
+    return [line for line in lines if line.startswith(".include") and "/circuits/" not in line]
+
+
+# header
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_process_header_is_the_kit_section(process):
+    corner = {"process": process, "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"}
+    assert kit_includes(crossed.header("x", corner)) == kit_section(process)
+
+
+@pytest.mark.parametrize("res, section", [("low", "ll"), ("high", "hh")])
+def test_rescap_header_is_the_kit_section(res, section):
+    corner = {"process": "tt", "vdd": 1.8, "temp": 27, "res": res, "cap": res}
+    assert kit_includes(crossed.header("x", corner)) == kit_section(section)
+
+
+def test_crossed_header_files():
+    lines = crossed.header("ss_rc_low", crossed.CROSSINGS["ss_rc_low"])
+    text = "\n".join(lines)
+    assert "parameters_fet_ss.spice" in text and "corners/ss.spice" in text
+    assert "parameters_res_low.spice" in text and "parameters_cap_low.spice" in text
+    assert "rescap/res_low__cap_low.spice" in text and "res_high" not in text
+    assert ".temp 105" in lines and ".param vdd=1.71" in lines
+    for line in kit_includes(lines):
+        assert Path(line.split()[1]).is_file(), line
+
+
+def test_crossed_conditions():
+    hot = crossed.header("ff_hot", crossed.CROSSINGS["ff_hot"])
+    assert ".temp 105" in hot and ".param vdd=1.71" in hot
+    assert any("parameters_fet_ff" in line for line in hot)
+    cold = crossed.header("ss_cold", crossed.CROSSINGS["ss_cold"])
+    assert ".temp -40" in cold and any("parameters_res_high" in line for line in cold)
+    high = crossed.header("ff_rc_high", crossed.CROSSINGS["ff_rc_high"])
+    assert ".param vdd=1.89" in high and any("res_high__cap_high.spice" in line for line in high)
+
+
+def test_every_leaf_is_included_once():
+    lines = crossed.header("tt", crossed.LOCKED["tt"])
+    leaves = [Path(line.split()[1]).stem for line in lines if "/circuits/" in line]
+    assert sorted(leaves) == sorted(crossed.LEAVES)
+
+
+@pytest.mark.parametrize("change", [{"process": "nokit"}, {"res": "huge"}, {"res": "typical", "cap": "high"}])
+def test_header_garbled(change):
+    with pytest.raises(ValueError):
+        crossed.header("x", dict(crossed.LOCKED["tt"], **change))
+
+
+def test_unknown_crossing():
+    with pytest.raises(ValueError):
+        crossed.conditions("ss_lukewarm")
+
+
+def test_deck_drops_title_and_resolves_root():
+    deck = crossed.deck_text("ss_cold", crossed.CROSSINGS["ss_cold"], "trim")
+    assert deck.startswith("* crossed ss_cold")
+    assert "$ROOT" not in deck and f"{crossed.ROOT}/circuits/slice.spice" in deck
+    assert "trim dac step and range" not in deck.splitlines()[1]
+
+
+# rows of the configuration
+
+def test_rows_of_the_configuration():
+    gating, tolerated = crossed.rows()
+    assert {row["row"]: (row["min"], row["max"]) for row in gating["trim"]} == {
+        "trim_step": (2, 4), "trim_range": (300, None)}
+    assert [(row["figure"], row["min"]) for row in gating["ctle"]] == [("boost_db", 7)]
+    assert "offset_trimmed_stretch" not in [row["row"] for row in gating.get("offset", [])]
+    assert "tnext" in tolerated["demux"]
+
+
+def test_rows_garbled():
+    with pytest.raises(Exception):
+        crossed.rows(CASES / "crossed_bad.toml")
+
+
+def test_rows_missing():
+    with pytest.raises(FileNotFoundError):
+        crossed.rows(CASES / "no_such_config.toml")
+
+
+# log reading
+
+def test_echoed_names():
+    deck = 'echo "boost_db = $&boost_db"\necho margin_de_a_ps = $&m\necho threshold of code $&c\n'
+    assert crossed.echoed(deck) == ["boost_db", "margin_de_a_ps"]
+
+
+def test_figures_known_answer():
+    log = (CASES / "crossed_ctle.log").read_text()
+    values = crossed.figures(log, {"boost_db", "peak_ghz_code3", "absent"})
+    assert values == {"boost_db": pytest.approx(10.2826), "peak_ghz_code3": pytest.approx(1.86717)}
+
+
+@pytest.mark.parametrize("case", ["crossed_garbled.log", "crossed_nan.log"])
+def test_figures_garbled(case):
+    with pytest.raises(ValueError):
+        crossed.figures((CASES / case).read_text(), {"boost_db", "return_loss_db"})
+
+
+def test_failure_reasons():
+    demux = (CASES / "crossed_demux.log").read_text()
+    assert crossed.failure(demux, 0, ["tnext", "tword"]) is None
+    assert "tword" in crossed.failure(demux, 0, ["tnext"])
+    assert crossed.failure(demux, 1, ["tnext", "tword"]) == "ngspice exit 1"
+    aborted = (CASES / "crossed_aborted.log").read_text()
+    assert crossed.failure(aborted, 0) is not None
+    assert crossed.failure(aborted.replace("Error: no such vector v(ck_o)\n", ""), 0) is not None
+    assert crossed.failure((CASES / "crossed_ctle.log").read_text(), 0) is None
+
+
+# verdicts
+
+def test_judge_limits():
+    assert crossed.judge(12.0, 12, None) == "pass"
+    assert crossed.judge(6.0, 12, None) == "fail"
+    assert crossed.judge(-25.0, 12, None) == "fail"
+    assert crossed.judge(560.0, None, 560) == "pass"
+    assert crossed.judge(1120.0, None, 560) == "fail"
+    assert crossed.judge(1.0, 2, 4) == "fail"
+    assert crossed.judge(8.0, 2, 4) == "fail"
+    assert crossed.judge(3.0, 2, 4) == "pass"
+    assert crossed.judge(None, 2, 4) == "fail"
+
+
+DEMUX_ROWS = [{"row": "demux_margin", "figure": "demux_margin_ps", "min": 100, "max": None},
+              {"row": "demux_order", "figure": "demux_order_errors", "min": None, "max": 0}]
+
+
+def test_table_marks_each_row():
+    log = (CASES / "crossed_demux.log").read_text()
+    out = crossed.table("ff_hot", crossed.CROSSINGS["ff_hot"], "demux", DEMUX_ROWS,
+                        ["margin_de_a_ps", "demux_margin_ps"], log, 0, ["tnext", "tword"])
+    verdicts = {row["figure"]: row["result"] for row in out}
+    assert verdicts == {"demux_margin_ps": "pass", "demux_order_errors": "fail", "margin_de_a_ps": "recorded"}
+    assert out[0]["temp"] == 105 and out[0]["res"] == "low"
+
+
+def test_table_missing_figure_fails():
+    log = (CASES / "crossed_ctle.log").read_text()
+    rows = [{"row": "return_loss", "figure": "return_loss_db", "min": 12, "max": None}]
+    out = crossed.table("ss_cold", crossed.CROSSINGS["ss_cold"], "input", rows, [], log, 0)
+    assert [row["result"] for row in out] == ["fail: not printed"]
+
+
+def test_table_void_run_fails_every_row():
+    log = (CASES / "crossed_aborted.log").read_text()
+    rows = [{"row": "tap_loop_ss", "figure": "tap_loop_ps", "min": None, "max": 560}]
+    out = crossed.table("ss_cold", crossed.CROSSINGS["ss_cold"], "tap_loop", rows, ["tap_loop_ps"], log, 0)
+    assert len(out) == 1 and out[0]["result"].startswith("fail")
+
+
+def test_table_garbled_log_fails():
+    log = (CASES / "crossed_garbled.log").read_text()
+    rows = [{"row": "ctle_boost_ss", "figure": "boost_db", "min": 7, "max": None}]
+    out = crossed.table("ss_cold", crossed.CROSSINGS["ss_cold"], "ctle", rows, ["boost_db"], log, 0)
+    assert out[0]["result"].startswith("fail")
+
+
+def test_table_bench_without_rows_still_fails_on_error():
+    log = (CASES / "crossed_aborted.log").read_text()
+    out = crossed.table("ss_cold", crossed.CROSSINGS["ss_cold"], "extra", [], ["tap_loop_ps"], log, 0)
+    assert out and out[0]["result"].startswith("fail")
+
+
+def test_snapshot_pins_the_circuits(tmp_path):
+    circuits, digests = crossed.snapshot(tmp_path)
+    names = sorted(path.stem for path in (crossed.ROOT / "circuits").glob("*.spice"))
+    assert [entry.split()[0] for entry in digests] == names
+    deck = crossed.deck_text("ss_cold", crossed.CROSSINGS["ss_cold"], "trim", circuits)
+    assert f"{circuits}/slice.spice" in deck and f"{circuits}/slicer.spice" in deck
+    assert f"{crossed.ROOT}/circuits/" not in deck
