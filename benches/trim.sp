@@ -1,102 +1,211 @@
 trim dac step and range referred to the summer input
 .include $ROOT/circuits/slice.spice
 
-.param code=0 vd=0
-.func bit(n) {floor(abs(code)/2**n)-2*floor(abs(code)/2**(n+1))}
+* supplies and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+xbias vdd ib_ctle ib_sum_e ib_sum_o ib_tap_e ib_tap_o ib_trim_de ib_trim_ee ib_trim_do ib_trim_eo vdd vss bias
 
-* supplies and clock
-vsup vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0.3n 30p 30p 595p 1.25n)
-isum vdd ib_sum 20u
-itap vdd ib_tap 20u
-itrim vdd ib_trim 20u
-itrim_e vdd ib_trim_e 20u
+* clock, 800 mvppd into 100 ohm with 60 ps edges, held at its mean for the operating point
+vclock_p clock_p_src 0 pwl(0 0 0.03n -0.4 0.32n -0.4 0.38n 0.4 0.945n 0.4 1.005n -0.4 1.57n -0.4 1.63n 0.4 2.195n 0.4 2.255n -0.4)
+vclock_n clock_n_src 0 pwl(0 0 0.03n 0.4 0.32n 0.4 0.38n -0.4 0.945n -0.4 1.005n 0.4 1.57n 0.4 1.63n -0.4 2.195n -0.4 2.255n 0.4)
+rclock_p clock_p_src clock_p 50
+rclock_n clock_n_src clock_n 50
+cclock_p clock_p ckp 100n
+cclock_n clock_n ckn 100n
+xclk ckp ckn ck_e ck_o vdd vss clkbuf
 
-* summer input about the ctle output common mode
+* summer inputs
+* each summer has its own differential source at the ctle output common mode, behind the
+* ctle load resistors, so the two slicers' searches share every transient
 vcm cm 0 {vdd-0.3}
-vinp inp cm {vd/2}
-vinn cm inn {vd/2}
+vdp srcdp cm 0
+vdn cm srcdn 0
+xrdp srcdp inpd vss sky130_fd_pr__res_high_po_5p73 l=2.5
+xrdn srcdn innd vss sky130_fd_pr__res_high_po_5p73 l=2.5
+vep srcep cm 0
+ven cm srcen 0
+xrep srcep inpe vss sky130_fd_pr__res_high_po_5p73 l=2.5
+xren srcen inne vss sky130_fd_pr__res_high_po_5p73 l=2.5
+cw_inpd inpd vss 20f
+cw_innd innd vss 20f
+cw_inpe inpe vss 20f
+cw_inne inne vss 20f
 
-* tap held at code 0
-vfbp fbp 0 {vdd}
-vfbn fbn 0 0
-vt t 0 0
+* trim codes, sign and magnitude, set before every transient
+vcd0 cd0 0 0
+vcd1 cd1 0 0
+vcd2 cd2 0 0
+vcd3 cd3 0 0
+vcd4 cd4 0 0
+vcd5 cd5 0 0
+vcd6 cd6 0 0
+vcd7 cds 0 0
+vce0 ce0 0 0
+vce1 ce1 0 0
+vce2 ce2 0 0
+vce3 ce3 0 0
+vce4 ce4 0 0
+vce5 ce5 0 0
+vce6 ce6 0 0
+vce7 ces 0 0
 
-* trim code under test, sign and magnitude
-vc0 c0 0 {vdd*bit(0)}
-vc1 c1 0 {vdd*bit(1)}
-vc2 c2 0 {vdd*bit(2)}
-vc3 c3 0 {vdd*bit(3)}
-vc4 c4 0 {vdd*bit(4)}
-vc5 c5 0 {vdd*bit(5)}
-vc6 c6 0 {vdd*bit(6)}
-vcs csgn 0 {code<0 ? vdd : 0}
+* slicer in the slice, tap dac at code 0
+xslice inpd innd sdp sdn vdd vss vss vss vss vss vss vss cd0 cd1 cd2 cd3 cd4 cd5 cd6 cds ck_e odp odn
++ ib_sum_e ib_tap_e ib_trim_de vdd vss slice
+xlatch_d odn odp qd qdb vdd vss sr_latch
 
-xslice inp inn sump sumn fbp fbn t t t t t t c0 c1 c2 c3 c4 c5 c6 csgn clk outp outn
-+ ib_sum ib_tap ib_trim vdd 0 slice
-xlatch outn outp q qb vdd 0 sr_latch
-cw_q q 0 15f
-cw_qb qb 0 15f
+* second slicer on its own summer and tap dac, so two codes are searched in one transient
+xsum_e inpe inne sep sen ib_sum_o vdd vss summer
+xtap_e vdd vss vss vss vss vss vss vss sep sen ib_tap_o vdd vss tap_dac
+xtrim_e ce0 ce1 ce2 ce3 ce4 ce5 ce6 ces ib_trim_ee trep tren vdd vss trim_dac
+xslicer_e sep sen trep tren ck_e oep oen vdd vss slicer
+xlatch_e oen oep qe qeb vdd vss sr_latch
 
-* error slicer on the same summer, trim code 0
-xtrim_e t t t t t t t t ib_trim_e trep tren vdd 0 trim_dac
-xslicer_e sump sumn trep tren clk outep outen vdd 0 slicer
-xlatch_e outen outep qe qeb vdd 0 sr_latch
+* latch output wires as in the lane
+cw_qd qd vss 15f
+cw_qdb qdb vss 15f
+cw_qe qe vss 15f
+cw_qeb qeb vss 15f
 
 .control
 set num_threads=1
-* Each code gets a binary search of the summer input over +-0.9 V, three clocks a try.
-* The last decision is read from the sr latch before the fourth edge.
-let codes = vector(9)
-let codes[1] = 1
-let codes[2] = -1
-let codes[3] = 63
-let codes[4] = 64
-let codes[5] = -63
-let codes[6] = -64
-let codes[7] = 127
+
+* Each transient holds one code and one summer input for each slicer and has two clock edges,
+* and only the second decision is read. The threshold of every code is bisected over +-0.7 V.
+let tread = 2.5e-9
+let ncode = 10
+let codes = vector(ncode)
+let th = vector(ncode)
+let lo = vector(2)
+let hi = vector(2)
+let mid = vector(2)
+let code = vector(2)
+let dec = vector(2)
+let bits = vector(16)
+let pw = vector(8)
+let pair = 0
+let step = 0
+let vs = 0
+let s = 0
+let b = 0
+let mag = 0
+let edge = 0
+
+* codes in pairs, one for each slicer
+let codes[0] = 0
+let codes[1] = 127
+let codes[2] = 1
+let codes[3] = -1
+let codes[4] = 63
+let codes[5] = 64
+let codes[6] = -63
+let codes[7] = -64
 let codes[8] = -127
-let th = codes * 0
-let n = 0
-while n < length(codes)
-  let c = codes[n]
-  alterparam code = $&c
-  let lo = -0.9
-  let hi = 0.9
-  let k = 0
-  while k < 14
-    let mid = (lo + hi) / 2
-    alterparam vd = $&mid
-    reset
-    tran 5p 3.7n
-    meas tran qv find v(q) at=3.6n
-    meas tran vs find v(vdd) at=3.6n
-    if qv > vs / 2
-      let hi = mid
-    else
-      let lo = mid
+let codes[9] = 0
+
+let pw[0] = 1
+let b = 1
+while b < 8
+  let pw[b] = 2 * pw[b - 1]
+  let b = b + 1
+end
+
+op
+let vs = v(vdd)
+destroy all
+
+while pair < ncode / 2
+  let code[0] = codes[2 * pair]
+  let code[1] = codes[2 * pair + 1]
+  let s = 0
+  while s < 2
+    let mag = abs(code[s])
+    let b = 0
+    while b < 7
+      let bits[8 * s + b] = vs * (floor(mag / pw[b]) - 2 * floor(mag / pw[b + 1]))
+      let b = b + 1
     end
-    let k = k + 1
+    let bits[8 * s + 7] = 0
+    if code[s] < 0
+      let bits[8 * s + 7] = vs
+    end
+    let s = s + 1
   end
-  let th[n] = (lo + hi) / 2
-  let tn = th[n]
-  echo threshold of code $&c is $&tn V
-  let n = n + 1
+  alter vcd0 = bits[0]
+  alter vcd1 = bits[1]
+  alter vcd2 = bits[2]
+  alter vcd3 = bits[3]
+  alter vcd4 = bits[4]
+  alter vcd5 = bits[5]
+  alter vcd6 = bits[6]
+  alter vcd7 = bits[7]
+  alter vce0 = bits[8]
+  alter vce1 = bits[9]
+  alter vce2 = bits[10]
+  alter vce3 = bits[11]
+  alter vce4 = bits[12]
+  alter vce5 = bits[13]
+  alter vce6 = bits[14]
+  alter vce7 = bits[15]
+
+  let lo = vector(2) * 0 - 0.7
+  let hi = vector(2) * 0 + 0.7
+  let step = 0
+  while step < 14
+    let mid = (lo + hi) / 2
+    alter vdp = mid[0] / 2
+    alter vdn = mid[0] / 2
+    alter vep = mid[1] / 2
+    alter ven = mid[1] / 2
+    tran 50p 2.51n
+    meas tran qdv find v(qd) at=$&tread
+    meas tran qev find v(qe) at=$&tread
+    let dec[0] = qdv > vs / 2
+    let dec[1] = qev > vs / 2
+    destroy all
+    let s = 0
+    while s < 2
+      if dec[s] > 0.5
+        let hi[s] = mid[s]
+      else
+        let lo[s] = mid[s]
+      end
+      let s = s + 1
+    end
+    let step = step + 1
+  end
+  let s = 0
+  while s < 2
+    if lo[s] = -0.7 | hi[s] = 0.7
+      let edge = edge + 1
+    end
+    let th[2 * pair + s] = (lo[s] + hi[s]) / 2
+    let s = s + 1
+  end
+  let pair = pair + 1
 end
-* step_mv is the mean of the two steps either side of code 0, range_mv the smaller reach
-* at code 127. The msb carries and the full-span mean are echoed for the record.
-let step = 1000 * (th[2] - th[1]) / 2
-let up = 1000 * (th[0] - th[7])
+
+* step_mv is the mean of the two steps either side of code 0, range_mv the smaller reach at
+* code 127; the msb carries and the full-span mean are echoed for the record
+let step_mv = 1000 * (th[3] - th[2]) / 2
+let up = 1000 * (th[0] - th[1])
 let down = 1000 * (th[8] - th[0])
-let range = up
+let range_mv = up
 if down < up
-  let range = down
+  let range_mv = down
 end
-let carry_pos = 1000 * (th[3] - th[4])
-let carry_neg = 1000 * (th[6] - th[5])
-let span = 1000 * (th[8] - th[7]) / 254
+let carry_pos = 1000 * (th[4] - th[5])
+let carry_neg = 1000 * (th[7] - th[6])
+let span = 1000 * (th[8] - th[1]) / 254
+let zero_pair = 1000 * (th[9] - th[0])
 echo steps at the msb carries $&carry_pos and $&carry_neg mV, full-span mean $&span mV
-echo "step_mv = $&step"
-echo "range_mv = $&range"
+echo reach $&up mV down and $&down mV up, code 0 on the two slicers $&zero_pair mV apart
+if edge = 0
+  echo "step_mv = $&step_mv"
+  echo "range_mv = $&range_mv"
+else
+  echo $&edge searches ended on a window end and no figure is printed
+end
 .endc
 .end

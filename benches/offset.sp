@@ -1,0 +1,365 @@
+slicer offset of the even slice and its error slicer, raw and after the trim search
+.include $ROOT/circuits/slice.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+xbias vdd ib_ctle ib_sum_e ib_sum_o ib_tap_e ib_tap_o ib_trim_de ib_trim_ee ib_trim_do ib_trim_eo vdd vss bias
+
+* clock, 800 mvppd into 100 ohm with 60 ps edges, held at its mean for the operating point
+vclock_p clock_p_src 0 pwl(0 0 0.03n -0.4 0.32n -0.4 0.38n 0.4 0.945n 0.4 1.005n -0.4 1.57n -0.4 1.63n 0.4 2.195n 0.4 2.255n -0.4)
+vclock_n clock_n_src 0 pwl(0 0 0.03n 0.4 0.32n 0.4 0.38n -0.4 0.945n -0.4 1.005n 0.4 1.57n 0.4 1.63n -0.4 2.195n -0.4 2.255n 0.4)
+rclock_p clock_p_src clock_p 50
+rclock_n clock_n_src clock_n 50
+cclock_p clock_p ckp 100n
+cclock_n clock_n ckn 100n
+xclk ckp ckn ck_e ck_o vdd vss clkbuf
+
+* summer inputs
+* each summer has its own differential source at the ctle output common mode, behind the
+* ctle load resistors, so the two slicers' searches share every transient
+vcm cm 0 {vdd-0.3}
+vdp srcdp cm 0
+vdn cm srcdn 0
+xrdp srcdp inpd vss sky130_fd_pr__res_high_po_5p73 l=2.5
+xrdn srcdn innd vss sky130_fd_pr__res_high_po_5p73 l=2.5
+vep srcep cm 0
+ven cm srcen 0
+xrep srcep inpe vss sky130_fd_pr__res_high_po_5p73 l=2.5
+xren srcen inne vss sky130_fd_pr__res_high_po_5p73 l=2.5
+cw_inpd inpd vss 20f
+cw_innd innd vss 20f
+cw_inpe inpe vss 20f
+cw_inne inne vss 20f
+
+* trim codes, sign and magnitude, set before every transient
+vcd0 cd0 0 0
+vcd1 cd1 0 0
+vcd2 cd2 0 0
+vcd3 cd3 0 0
+vcd4 cd4 0 0
+vcd5 cd5 0 0
+vcd6 cd6 0 0
+vcd7 cds 0 0
+vce0 ce0 0 0
+vce1 ce1 0 0
+vce2 ce2 0 0
+vce3 ce3 0 0
+vce4 ce4 0 0
+vce5 ce5 0 0
+vce6 ce6 0 0
+vce7 ces 0 0
+
+* data slicer in the slice, tap dac at code 0
+xslice inpd innd sdp sdn vdd vss vss vss vss vss vss vss cd0 cd1 cd2 cd3 cd4 cd5 cd6 cds ck_e odp odn
++ ib_sum_e ib_tap_e ib_trim_de vdd vss slice
+xlatch_d odn odp qd qdb vdd vss sr_latch
+
+* error slicer on its own summer and tap dac
+xsum_e inpe inne sep sen ib_sum_o vdd vss summer
+xtap_e vdd vss vss vss vss vss vss vss sep sen ib_tap_o vdd vss tap_dac
+xtrim_e ce0 ce1 ce2 ce3 ce4 ce5 ce6 ces ib_trim_ee trep tren vdd vss trim_dac
+xslicer_e sep sen trep tren ck_e oep oen vdd vss slicer
+xlatch_e oen oep qe qeb vdd vss sr_latch
+
+* slicer latch and tap wires as in the lane
+cw_qd qd vss 15f
+cw_qdb qdb vss 15f
+cw_qe qe vss 15f
+cw_qeb qeb vss 15f
+
+.control
+set num_threads=1
+
+* Each transient holds one code and one summer input for each slicer and has two clock edges.
+* Only the second decision is read, from the sr latch, so that the slicer decides after a full
+* precharge with the kickback of a decision at the same input on its trim lines, as it does
+* while the sequencer votes. Every search is a bisection of a fixed number of steps.
+
+* The error slicer must reach the largest data level plus its own offset. The level is taken
+* as 250 mV at the summer input at every corner, the ff figure of finding D3 in the grorx
+* design review (Review of the first landed lane).
+let level = 0.25
+let tread = 2.5e-9
+let lo = vector(2)
+let hi = vector(2)
+let lo0 = vector(2)
+let hi0 = vector(2)
+let code = vector(2)
+let vin = vector(2)
+let dec = vector(2)
+let mid = vector(2)
+let bits = vector(16)
+let pw = vector(8)
+let raw = vector(2)
+let c1 = vector(2)
+let res1 = vector(2)
+let res0 = vector(2)
+let th_up = vector(2)
+let th_down = vector(2)
+let kind = vector(6)
+let steps = vector(6)
+let edge = 0
+let edge_range = 0
+let stage = 0
+let step = 0
+let vs = 0
+let s = 0
+let b = 0
+let mag = 0
+
+* stage kinds: 0 searches the summer input at a fixed code, 1 searches the code at zero input
+let kind[1] = 1
+let steps[0] = 9
+let steps[1] = 8
+let steps[2] = 6
+let steps[3] = 6
+let steps[4] = 8
+let steps[5] = 8
+
+let pw[0] = 1
+let b = 1
+while b < 8
+  let pw[b] = 2 * pw[b - 1]
+  let b = b + 1
+end
+
+op
+let vs = v(vdd)
+destroy all
+
+* stages: 0 raw threshold at code 0, 1 code search with the summer inputs equal, 2 and 3
+* residual at the first code that decides 1 and at the code below it, 4 and 5 thresholds at the
+* ends of the trim range (data slicer at 127 then -127, error slicer the other way round)
+while stage < 6
+
+  * brackets
+  if stage = 0
+    let lo = vector(2) * 0 - 0.128
+    let hi = vector(2) * 0 + 0.128
+    let code = vector(2) * 0
+  end
+  if stage = 1
+    let lo = vector(2) * 0 - 127
+    let hi = vector(2) * 0 + 127
+    let vin = vector(2) * 0
+  end
+  if stage = 2
+    let lo = vector(2) * 0 - 0.008
+    let hi = vector(2) * 0
+    let code = c1
+  end
+  if stage = 3
+    let lo = vector(2) * 0
+    let hi = vector(2) * 0 + 0.008
+    let code = c1 - 1
+  end
+  if stage = 4
+    let lo[0] = -1
+    let hi[0] = -0.1
+    let lo[1] = 0.1
+    let hi[1] = 1
+    let code[0] = 127
+    let code[1] = -127
+  end
+  if stage = 5
+    let lo[0] = 0.1
+    let hi[0] = 1
+    let lo[1] = -1
+    let hi[1] = -0.1
+    let code[0] = -127
+    let code[1] = 127
+  end
+  let lo0 = lo
+  let hi0 = hi
+
+  let step = 0
+  while step < steps[stage]
+    let mid = (lo + hi) / 2
+    if kind[stage] = 1
+      let mid = floor(mid)
+      let code = mid
+    else
+      let vin = mid
+    end
+
+    * code bits, sign last
+    let s = 0
+    while s < 2
+      let mag = abs(code[s])
+      let b = 0
+      while b < 7
+        let bits[8 * s + b] = vs * (floor(mag / pw[b]) - 2 * floor(mag / pw[b + 1]))
+        let b = b + 1
+      end
+      let bits[8 * s + 7] = 0
+      if code[s] < 0
+        let bits[8 * s + 7] = vs
+      end
+      let s = s + 1
+    end
+    alter vdp = vin[0] / 2
+    alter vdn = vin[0] / 2
+    alter vep = vin[1] / 2
+    alter ven = vin[1] / 2
+    alter vcd0 = bits[0]
+    alter vcd1 = bits[1]
+    alter vcd2 = bits[2]
+    alter vcd3 = bits[3]
+    alter vcd4 = bits[4]
+    alter vcd5 = bits[5]
+    alter vcd6 = bits[6]
+    alter vcd7 = bits[7]
+    alter vce0 = bits[8]
+    alter vce1 = bits[9]
+    alter vce2 = bits[10]
+    alter vce3 = bits[11]
+    alter vce4 = bits[12]
+    alter vce5 = bits[13]
+    alter vce6 = bits[14]
+    alter vce7 = bits[15]
+
+    tran 50p 2.51n
+    meas tran qdv find v(qd) at=$&tread
+    meas tran qev find v(qe) at=$&tread
+    let dec[0] = qdv > vs / 2
+    let dec[1] = qev > vs / 2
+    destroy all
+
+    * a decision of 1 puts the threshold below the test point
+    let s = 0
+    while s < 2
+      if dec[s] > 0.5
+        let hi[s] = mid[s]
+      else
+        let lo[s] = mid[s]
+      end
+      let s = s + 1
+    end
+    let step = step + 1
+  end
+
+  * A search that never left one end of its window has no threshold inside it. An end at zero
+  * in stages 2 and 3 is known from the code search and is not counted.
+  let s = 0
+  while s < 2
+    if hi[s] = hi0[s]
+      if stage < 2 | hi0[s] <> 0
+        if stage < 4
+          let edge = edge + 1
+        else
+          let edge_range = edge_range + 1
+        end
+        echo search $&s of stage $&stage ended on its upper end
+      end
+    end
+    if lo[s] = lo0[s]
+      if stage < 2 | lo0[s] <> 0
+        if stage < 4
+          let edge = edge + 1
+        else
+          let edge_range = edge_range + 1
+        end
+        echo search $&s of stage $&stage ended on its lower end
+      end
+    end
+    let s = s + 1
+  end
+
+  * results
+  if stage = 0
+    let raw = (lo + hi) / 2
+  end
+  if stage = 1
+    let c1 = hi
+  end
+  if stage = 2
+    let res1 = (lo + hi) / 2
+  end
+  if stage = 3
+    let res0 = (lo + hi) / 2
+  end
+  if stage = 4
+    let th_up[0] = (lo[0] + hi[0]) / 2
+    let th_down[1] = (lo[1] + hi[1]) / 2
+  end
+  if stage = 5
+    let th_down[0] = (lo[0] + hi[0]) / 2
+    let th_up[1] = (lo[1] + hi[1]) / 2
+  end
+  let stage = stage + 1
+end
+
+* figures
+* th_up is the threshold at code 127 and th_down at -127, and the trim range each way is
+* counted from the raw threshold. The walk can stop on either code next to the flip, so the
+* residual of a slicer is the larger of the two.
+let up = raw - th_up
+let down = th_down - raw
+let reach_e = up[1]
+if down[1] < reach_e
+  let reach_e = down[1]
+end
+let range_mv = 1000 * reach_e
+if up[0] < reach_e
+  let range_mv = 1000 * up[0]
+end
+if 1000 * down[0] < range_mv
+  let range_mv = 1000 * down[0]
+end
+let span = (th_down - th_up) / 254
+let step_mv = 1000 * span[0]
+if span[1] > span[0]
+  let step_mv = 1000 * span[1]
+end
+let raw_mv = 1000 * abs(raw[0])
+if abs(raw[1]) > abs(raw[0])
+  let raw_mv = 1000 * abs(raw[1])
+end
+let worst = abs(res1)
+if abs(res0[0]) > worst[0]
+  let worst[0] = abs(res0[0])
+end
+if abs(res0[1]) > worst[1]
+  let worst[1] = abs(res0[1])
+end
+let trimmed_mv = 1000 * worst[0]
+if worst[1] > worst[0]
+  let trimmed_mv = 1000 * worst[1]
+end
+let range_margin_mv = 1000 * (reach_e - abs(raw[1]) - level)
+
+let raw_d = 1000 * raw[0]
+let raw_e = 1000 * raw[1]
+let code_d = c1[0]
+let code_e = c1[1]
+let res_d1 = 1000 * res1[0]
+let res_d0 = 1000 * res0[0]
+let res_e1 = 1000 * res1[1]
+let res_e0 = 1000 * res0[1]
+let up_d = 1000 * up[0]
+let down_d = 1000 * down[0]
+let up_e = 1000 * up[1]
+let down_e = 1000 * down[1]
+echo raw threshold $&raw_d mV (data) $&raw_e mV (error)
+echo first code deciding 1 at zero input $&code_d (data) $&code_e (error)
+echo residual at that code and the one below $&res_d1 $&res_d0 mV (data) $&res_e1 $&res_e0 mV (error)
+echo trim reach down and up $&up_d $&down_d mV (data) $&up_e $&down_e mV (error)
+
+* a figure is printed only when every search that it needs found its threshold inside its
+* window; the offsets need stages 0 to 3, the range figures also 4 and 5
+if edge = 0
+  echo "raw_mv = $&raw_mv"
+  echo "trimmed_mv = $&trimmed_mv"
+  if edge_range = 0
+    echo "step_mv = $&step_mv"
+    echo "range_mv = $&range_mv"
+    echo "range_margin_mv = $&range_margin_mv"
+  else
+    echo $&edge_range range searches ended on a window end and no range figure is printed
+  end
+else
+  echo $&edge offset searches ended on a window end and no figure is printed
+end
+.endc
+.end
