@@ -2,7 +2,9 @@
 
 * reference
 * every m=N here also carries mult=N, so the kit draws the mismatch of all the units
-xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=20 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; twenty units make the 1 uA unit
+* 4 um units keep the 2.5 pF of gates on ib small enough for the 20 uA reference to wake it
+* within about 100 ns at ss, where 8 um units took 290 ns and set the lane's wake time
+xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=20 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; twenty units make the 1 uA unit
 
 * loads
 * the constant 127 uA through about 0.94 kohm puts trp and trn at the summer output common mode
@@ -36,49 +38,49 @@ xsgin sgnb sgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xsgip sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 0
-xu0 n0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one unit, long for matching
+xu0 n0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one unit, long for matching
 xs0 sig c0 n0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; width follows the bit current
 xd0 dump c0b n0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches xs0
 xi0n c0b c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 xi0p c0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 
 * bit 1
-xu1 n1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 2 units, long for matching
+xu1 n1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 mult=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 2 units, long for matching
 xs1 sig c1 n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; width follows the bit current
 xd1 dump c1b n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches xs1
 xi1n c1b c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 xi1p c1b c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 
 * bit 2
-xu2 n2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 4 units, long for matching
+xu2 n2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 mult=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 4 units, long for matching
 xs2 sig c2 n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; width follows the bit current
 xd2 dump c2b n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches xs2
 xi2n c2b c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 xi2p c2b c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 
 * bit 3
-xu3 n3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 8 units, long for matching
+xu3 n3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 8 units, long for matching
 xs3 sig c3 n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; width follows the bit current
 xd3 dump c3b n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches xs3
 xi3n c3b c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 xi3p c3b c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 
 * bit 4
-xu4 n4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 16 units, long for matching
+xu4 n4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 16 units, long for matching
 xs4 sig c4 n4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; width follows the bit current
 xd4 dump c4b n4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xs4
 xi4n c4b c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 xi4p c4b c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 
 * bit 5
-xu5 n5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 32 units, long for matching
+xu5 n5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=32 mult=32 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 32 units, long for matching
 xs5 sig c5 n5 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; width follows the bit current
 xd5 dump c5b n5 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xs5
 xi5n c5b c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 xi5p c5b c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 
 * bit 6
-xu6 n6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 64 units, long for matching
+xu6 n6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=64 mult=64 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 64 units, long for matching
 xs6 sig c6 n6 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; width follows the bit current
 xd6 dump c6b n6 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xs6
 xi6n c6b c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum

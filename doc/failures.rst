@@ -100,3 +100,70 @@ No operating point at ff
    toggle loop has no stable operating point, and ngspice's gmin and source stepping both fail at ff. The lane
    bench now holds one state of the receiver's cross-coupled stage for the operating point only
    (``.ic`` on its inner nodes), as a real receiver resolves either way.
+
+Crossed corners
+---------------
+
+Bias stuck at ss and -40 °C
+   The start-up device ``xsu4`` ties ``pb`` to ``nb``, which puts the PMOS and NMOS diodes in series across
+   the supply. At ss, 1.71 V and -40 °C their thresholds add to about the supply, so ``nb`` stayed below the
+   release threshold of ``xsu2`` and every output gave about 1 µA. The CTLE boost fell to 2.8 dB at that
+   crossing. A minimum inverter on ``kick`` now drives a long PMOS (``xsu7``) that feeds ``nb`` from the supply
+   during the kick, which gives 13.2 µA at ss and -40 °C with the high resistor corner and leaves the locked
+   corners at 19.8 to 20.4 µA (``make crossed`` and scratch power-up runs, schematic). Row
+   ``ctle_boost_ss_cold`` now holds the case.
+
+Demux order check tied to one divider phase
+   ``benches/demux.sp`` compared every captured word with the sent pattern. In one of the divider's two start
+   phases the first odd word still holds the odd slicers' state from before the pattern, so the deck counted
+   19 order errors at tt and at ss and -40 °C although every bit arrived in order with over 340 ps of margin.
+   The first word is now left out of the compare. The deck gives 0 order errors and 419 ps of margin at ss
+   and -40 °C (``signoff sim ... demux --corner ss --at temp=-40``, schematic).
+
+A dead tap loop passed its timing row
+   With a slicer too slow to set its SR latch at ss, the tap step at the even summer output fell to 14 to
+   24 mV and ``tap_loop`` still timed 90 % of that step, 173 to 319 ps. Row ``tap_loop_step_ss`` now holds the
+   full-scale step above 150 mV at ss (347 mV with the present slicer).
+
+Slicer, summer and trim DAC
+---------------------------
+
+Raw offset over budget
+   The latch devices (NMOS 3/0.15, PMOS 1.5/0.15) dominated the offset in runs with one group's mismatch
+   switched off, and devices with ``m=N`` alone drew the mismatch of one unit. The latch, input and trim
+   pairs were doubled in width at the same length, the summer pair went to 20/0.25, and every multiplied
+   device in the slicer, summer and trim DAC carries ``mult=N`` beside ``m=N``. The raw sigma at the summer
+   input is now 9.3, 8.9 and 9.4 mV at tt, ss and ff over 20 samples (``signoff sim ... offset --samples 20``,
+   schematic).
+
+Longer latch devices too slow at ss
+   Latch NMOS of 8/0.4 and 12/0.6 put several times the capacitance on the latch nodes, and at ss the
+   decision came too late to set the SR latch. The latch stays at minimum length with twice the width, and
+   ``tap_loop`` gives 409 ps with a 347 mV step at ss.
+
+Longer trim pair broke the trim step
+   A 12/0.5 trim pair against a 6/0.25 main pair does not keep equal transconductance over corners, and the
+   step near code 0 came out 4.8, -1.3 and 1.4 mV at tt, ss and ff. The trim pair stays identical to the
+   main pair.
+
+Trim DAC dominated the simulation time
+   The first trim DAC decoded sign and magnitude with two cells a bit, 129 transistors, and took about 80 % of
+   the offset deck's transient time. One binary cell a bit, switched between a signal line and a dump pair
+   that splits the idle current between ``trp`` and ``trn``, with one sign pair, keeps the load current and
+   common mode at every code in 42 transistors.
+
+Offset searches that moved every clock
+   Changing the code or the input every clock read wrong thresholds, because the trim DAC's signal line slews
+   on one bit current near code 0 and the first decision after the operating point does not repeat. Every
+   transient of the offset and trim decks now holds one condition a slicer and reads the second of two
+   decisions. The sequencer changes a code only after its settle count, so the lane is not affected.
+
+Offset range search out of window
+   Near full code the threshold lies where the summer compresses, and the reach varied from 360 to over
+   600 mV between samples, past a ±0.6 V search window. The window is now ±1 V.
+
+Lane wake set by the trim DAC
+   The trim DAC's reference held 147 units of 0.5/8 µm on the 20 µA bias output, about 5 pF, and took 290 ns
+   to settle within 1 % at ss, which put the model's wake at 64 word clocks, exactly on the limit. Units of
+   0.5/4 µm halve the gate area, and the wake at ss falls to 32 word clocks (``signoff sim ... model --corner
+   ss``, schematic), with the trim step at 2.69, 3.42 and 2.44 mV at tt, ss and ff.
