@@ -129,17 +129,20 @@ def reference_taps(params, bits=8 * 127):
     """Tap code at each boost code where the sign-sign product of the error against the median "1" level and the
     previous decision averages to zero, from the model's noise-free waveform at the even summer output."""
     import numpy as np
-    from model.lane import FrontEnd, _eye_wave
+    from model.lane import FrontEnd, eye_samples
 
     front = FrontEnd(params)
     result = []
     for boost in range(4):
-        _, summer, drive, _, even, levels, oversample = _eye_wave(front, {"boost": boost, "tap_even": 0}, bits)
-        current = levels[even] > 0
-        previous = levels[even - 1]
+        # the tap adds linearly at the summer output, so one unit step gives its drive waveform
+        _, summer, samples, levels = eye_samples(front, {"boost": boost, "tap_even": 0}, bits)
+        _, stepped, _, _ = eye_samples(front, {"boost": boost, "tap_even": 1}, bits)
+        drive = (summer - stepped) / (front.tap(1) - front.tap(0))
+        current = levels > 0
+        previous = np.sign(drive[samples])
         crossing = None
         for tap in range(-31, 32):
-            sampled = (summer - front.tap(tap) * drive)[even * oversample][current]
+            sampled = (summer - front.tap(tap) * drive)[samples][current]
             product = np.mean(np.sign(sampled - np.median(sampled)) * previous[current])
             if product <= 0:
                 crossing = tap
