@@ -36,10 +36,12 @@ check: test
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 LANE_RUN ?= build/signoff/grorx/spec/lane/tt
+MODEL_RUN ?= build/signoff/grorx/spec/model/tt
 
 plots: setup channel
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 	$(PYTHON) benches/plot_eye.py $(LANE_RUN) --corner tt --out doc/eye_tt.png --title "transistor lane, tt, schematic ($(LANE_RUN))"
+	$(PYTHON) benches/plot_training.py $(MODEL_RUN) --out doc/training_trace.png --title "rx_digital trained on the model, tt ($(MODEL_RUN))"
 
 clean:
 	rm -rf build

@@ -4,22 +4,27 @@ import os
 import sys
 from pathlib import Path
 
-from lanelib import Setup, load_codes, run_lane
+from lanelib import CODE_NAMES, Setup, cpu_seconds, trained_lane
 
-BITS = 330
-FIGURES = ["errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
-           "pad_mean_first_mv", "pad_mean_last_mv", "cpu_s_per_bit", "main_cursor_mv", "phase_ps"]
+BITS = 312
+FIGURES = ["errors", "bits", "own_bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "model_error_pct",
+           "model_eye_height_mv", "pad_mean_first_mv", "pad_mean_last_mv", "cpu_s", "cpu_s_per_bit",
+           "main_cursor_mv", "h1_mv", "phase_ps"]
 
 
 def main():
     setup = Setup.from_signoff()
-    codes = load_codes()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    result = run_lane(setup, folder, codes, BITS)
-    result["codes"] = codes
+    result, _, trained = trained_lane(setup, folder, lambda trained: trained["codes"], BITS)
+    codes = result["codes"]
+    result["wake_word_clocks"] = trained["wake_word_clocks"]
+    result["cpu_s"] = cpu_seconds()
+    result.pop("words")
     (folder / "lane.json").write_text(json.dumps(result, indent=1))
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")
+    for name in CODE_NAMES:
+        print(f"code_{name} = {codes[name]}")
     return 0
 
 

@@ -15,7 +15,7 @@ from model import measure, sources  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="folder of a lane run, with lane.dat and lane.json")
+    parser.add_argument("run", help="folder of a lane bench run, with lane.json and lane/lane.dat")
     parser.add_argument("--corner", required=True, choices=sorted(KIT_CORNERS))
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", required=True)
@@ -23,7 +23,7 @@ def main():
 
     folder = Path(args.run)
     result = json.loads((folder / "lane.json").read_text())
-    t, vec = measure.read_wrdata(folder / "lane.dat", LANE_SAVES)
+    t, vec = measure.read_wrdata(folder / "lane" / "lane.dat", LANE_SAVES)
     latency = result["latency_ps"] * 1e-12
     bits = sources.prbs7(result["bits_sent"])
 

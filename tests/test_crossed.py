@@ -90,7 +90,7 @@ def test_rows_of_the_configuration():
     gating, tolerated = crossed.rows()
     assert {row["row"]: (row["min"], row["max"]) for row in gating["trim"]} == {
         "trim_step": (2, 4), "trim_range": (300, None)}
-    assert [(row["figure"], row["min"]) for row in gating["ctle"]] == [("boost_db", 7)]
+    assert {(row["figure"], row["min"]) for row in gating["ctle"]} == {("boost_db", 7)}
     assert "offset_trimmed_stretch" not in [row["row"] for row in gating.get("offset", [])]
     assert "tnext" in tolerated["demux"]
 

@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+import json
+import os
+import sys
+from pathlib import Path
+
+from lanelib import CODE_NAMES, Setup, boost_codes, cpu_seconds, tap_error_steps, tap_step_mv, trained_lane
+
+BITS = 312
+LOWEST_BOOST = 0
+FIGURES = ["errors", "bits", "own_bits", "model_error_pct", "tap_error_steps", "ideal_tap", "tap_step_mv", "h1_mv",
+           "main_cursor_mv", "eye_height_mv", "model_eye_height_mv", "eye_width_ui", "cpu_s"]
+
+
+def main():
+    setup = Setup.from_signoff()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    result, params, _ = trained_lane(setup, folder, lambda trained: boost_codes(trained, LOWEST_BOOST), BITS)
+    codes = result["codes"]
+
+    # h1 comes from the pulse at tap 0, the step from the model's fit of the tap DAC
+    result["tap_step_mv"] = tap_step_mv(params["tap_mv"])
+    result["tap_error_steps"], result["ideal_tap"] = tap_error_steps(
+        [codes["tap_even"], codes["tap_odd"]], result["h1_mv"], result["tap_step_mv"])
+
+    result["cpu_s"] = cpu_seconds()
+    result.pop("words")
+    (folder / "dfe.json").write_text(json.dumps(result, indent=1))
+    for name in FIGURES:
+        print(f"{name} = {result[name]:.6g}")
+    for name in CODE_NAMES:
+        print(f"code_{name} = {codes[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
