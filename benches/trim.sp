@@ -72,7 +72,8 @@ cw_qeb qeb vss 15f
 set num_threads=1
 
 * Each transient holds one code and one summer input for each slicer and has two clock edges,
-* and only the second decision is read. The threshold of every code is bisected over +-0.7 V.
+* and only the second decision is read. The threshold of every code is bisected over +-1 V,
+* because the reach at code 127 passes 0.7 V at ss and -40 C.
 let tread = 2.5e-9
 let ncode = 10
 let codes = vector(ncode)
@@ -91,6 +92,8 @@ let s = 0
 let b = 0
 let mag = 0
 let edge = 0
+let clamped = 0
+let index = 0
 
 * codes in pairs, one for each slicer
 let codes[0] = 0
@@ -149,10 +152,10 @@ while pair < ncode / 2
   alter vce6 = bits[14]
   alter vce7 = bits[15]
 
-  let lo = vector(2) * 0 - 0.7
-  let hi = vector(2) * 0 + 0.7
+  let lo = vector(2) * 0 - 1
+  let hi = vector(2) * 0 + 1
   let step = 0
-  while step < 14
+  while step < 15
     let mid = (lo + hi) / 2
     alter vdp = mid[0] / 2
     alter vdn = mid[0] / 2
@@ -177,8 +180,13 @@ while pair < ncode / 2
   end
   let s = 0
   while s < 2
-    if lo[s] = -0.7 | hi[s] = 0.7
-      let edge = edge + 1
+    if lo[s] = -1 | hi[s] = 1
+      let index = 2 * pair + s
+      if index = 1 | index = 8
+        let clamped = clamped + 1
+      else
+        let edge = edge + 1
+      end
     end
     let th[2 * pair + s] = (lo[s] + hi[s]) / 2
     let s = s + 1
@@ -201,9 +209,12 @@ let span = 1000 * (th[8] - th[1]) / 254
 let zero_pair = 1000 * (th[9] - th[0])
 echo steps at the msb carries $&carry_pos and $&carry_neg mV, full-span mean $&span mV
 echo reach $&up mV down and $&down mV up, code 0 on the two slicers $&zero_pair mV apart
+* A code-127 threshold beyond the window lies past the summer's whole output swing, so the
+* window is printed as the reach, a lower bound of the range.
 if edge = 0
   echo "step_mv = $&step_mv"
   echo "range_mv = $&range_mv"
+  echo "range_clamped = $&clamped"
 else
   echo $&edge searches ended on a window end and no figure is printed
 end
