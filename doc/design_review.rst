@@ -3,8 +3,10 @@ Design review
 
 The plan of the lane was reviewed before any circuit was designed. The reviewers had the requirements and the
 plan only, worked concrete cases through it by hand, and reported the faults that they could show. The plan
-was then fixed. A second reading of the plan later added the cases C1 to C3. The table keeps each finding,
-its severity, the fix, and the test or run that now covers it. Figures are from the schematic unless marked.
+was then fixed. A second reading of the plan added the cases C1 to C3, and a reading of the first landed lane
+added D1 to D5 and E1 to E5. The table keeps each finding, its severity, the fix, and the test or run that now
+covers it. Figures are from the schematic unless marked, and "the CI run" is the clean-clone ``.ci/run`` named
+in the README's results.
 
 Findings
 --------
@@ -24,77 +26,78 @@ Findings
      - blocking
      - The level compared is the top of the inner eye. After the tap settles on the median, the threshold
        runs up 1 and down 15 (fractional steps) to the level that one "1" in sixteen falls below.
-     - Not covered yet. It belongs to the logic and the model, which are not built (``logic`` and ``model``
-       on the pending list).
+     - The ``model`` bench prints the median level, the inner level and the model eye of every boost code at
+       every corner (CI run, model). The logic case ``median_against_inner`` gives boost code 0 the largest
+       median level and checks that the code with the largest inner level is kept. ``eye_height_ss`` and
+       ``eye_width_ss`` are met on the trained codes.
    * - R2
      - A single divider on one slicer clock cannot sample both halves' streams mid-window, and the even and
        odd bits lose their pairing.
      - blocking
      - The odd SR latch outputs are retimed by a ``dff`` on ``ck_e``, outside the tap loop, and one divider on
        ``ck_o`` samples all four streams.
-     - The ``demux`` bench drives four slicers at 300 mV and at 2 to 20 mV through the SR latches, the odd
-       retiming, the divider and four ``demux4``. Its least first-stage margin is 435 ps at ss and 515 ps
-       at ff with no word out of order (signoff run by ``.ci/run``, schematic). Rows ``demux_margin`` and ``demux_order`` hold it at
-       ss and ff in every signoff run.
+     - Rows ``demux_margin`` and ``demux_order`` at ss and ff (432 ps at ss and 514 ps at ff, no word out of order, CI run). The
+       order check now leaves out the first word, which one divider start phase fills with the state before
+       the pattern. The lane's own compare and the logic's checker check the pairing at every corner.
    * - R3
      - A 6-bit trim DAC cannot hold a step of at most 4 mV and a range of 300 mV over corners, and a clipped
        threshold winds up without a flag.
      - serious
      - Seven magnitude bits and sign, step 2 to 4 mV and range at least 300 mV at the summer input at every
-       corner. The ``lvl_sat`` flag belongs to the logic.
-     - The ``trim`` bench finds the slicer threshold at the summer input against trim code. It gives a step of
-       2.86, 3.35 and 2.20 mV and a range of 413, 475 and 316 mV at tt, ss and ff (signoff run by ``.ci/run``,
-       schematic). Rows ``trim_step`` and ``trim_range`` hold it at every corner.
+       corner. A threshold at the end of the range sets ``lvl_sat`` and is never kept as the largest.
+     - Rows ``trim_step`` and ``trim_range`` (2.47 to 3.42 mV, at least 357 mV, CI run). The ``offset`` bench prints the
+       range margin of every sample. The logic case ``level_saturates`` checks ``lvl_sat`` and that the
+       saturated code is not kept.
    * - R4
      - The tap-1 loop at ss has 20 to 45 ps of slack on the first budget.
      - serious
      - Summer pole at least 3.2 GHz at ss, the SR latch budgeted as two gates, the slicer at a 20 mV input:
        525 ps against 610 ps.
-     - The ``tap_loop`` bench at ss takes the ``ck_o`` edge through the odd slicer at 20 mV, the SR latch and the
-       tap DAC to 90 % of the step at the even summer output: 392 ps (signoff run by ``.ci/run``,
-       schematic), held by row ``tap_loop_ss`` at 560 ps.
+     - Row ``tap_loop_ss`` (409 ps), with ``tap_loop_step_ss`` (347 mV) so that a loop whose decision
+       never flips cannot pass, and ``tap_loop_ss_cold`` (413 ps at −40 °C), CI run.
    * - R5
      - Offset trimmed at one boost code and the lane run at another leaves about 3 mV after trim.
      - serious
      - Trim at each of the four boost codes and keep four sets.
-     - Not covered yet (``logic``, ``model`` and ``offset`` on the pending list).
+     - The model scales the CTLE's offset with its DC gain at each code. The logic case ``normal_training``
+       adds slicer and CTLE offsets and checks each code's four trims against a bisection on the model and that
+       the kept code's own set is on the pins. ``offset_trimmed`` (5.81 mV worst of 60 samples, CI run).
    * - R6
      - The input short cannot null a live or held input, so the trim follows the data and ends without a flag.
      - serious
-     - Training starts in electrical idle, after the coupling time. The short's resistance and the driver
+     - Training starts in electrical idle, after the coupling time. The short's resistance and the far end's
        state go into the model.
-     - Not covered yet (``logic`` and ``model`` on the pending list). The short measures about 150 Ω on (156,
-       150 and 174 Ω at tt, ss and ff in scratch runs of the ``ctle``).
+     - The model takes the short's resistance from its fit (160, 151 and 182 Ω at tt, ss and ff, CI run) and
+       the far end's state as an input. The logic cases ``far_end_live`` and ``far_end_held`` end in a correct
+       trim or in ``trim_timeout``, never a silent wrong code.
    * - R7
      - The coupling capacitors charge to the first bit in the operating point, so every run starts 400 mV
        off and disagrees with the model.
      - serious
      - The bench driver holds its mean level for the operating point and a pre-roll.
-     - The ``lane`` bench prints the mean differential pad voltage over its first and last PRBS periods: −4.0 and
-       +3.1 mV at tt, −4.4 and +3.3 mV at ss and −3.5 and +2.8 mV at ff (signoff run by ``.ci/run``), where
-       charged capacitors would leave 400 mV. The last period sits near the 1/127 of the level that a PRBS7
-       period averages.
+     - The ``lane`` bench prints the mean differential pad voltage over its first and last PRBS periods: −4.0 and +3.1 mV at tt, −4.4 and +3.3 mV at ss and −3.5 and +2.8 mV at ff
+       (CI run), where charged capacitors would leave 400 mV.
    * - R8
      - The power table summed to 18.75 pJ/bit, over the stretch row.
      - minor
      - Block budget of 27 mW (16.9 pJ/bit).
-     - ``lane.energy_pj_per_bit`` gives 8.41 pJ/bit at tt (signoff run by ``.ci/run``, schematic).
+     - ``energy_tt`` gives 8.49 pJ/bit at tt (CI run).
    * - C1
      - The time order of the eight bits of ``data[7:0]`` was never defined. The odd bit of each pair is the
        older one, and a logic that reads even first scrambles the word and trains the tap on the wrong bit.
      - serious
      - The order is defined: ``data[4]``, ``data[0]``, ``data[5]``, ``data[1]``, ``data[6]``, ``data[2]``,
        ``data[7]``, ``data[3]``, oldest first, with ``q0`` the oldest output of each ``demux4``.
-     - The lane bench reassembles the bits in that order and compares them with PRBS7 (``model/measure.py``,
-       ``tests/test_measure.py``). Replaying the transistor demultiplexer outputs through ``rx_digital`` waits
-       for the logic (``demux_replay`` on the pending list).
+     - The ``lane`` and ``dfe`` benches replay the transistor demultiplexer outputs through ``rx_digital``,
+       whose checker runs on ``word[15:0]``, and fail if it disagrees with the bench's own compare: 0 errors
+       in 272 bits at tt, ss and ff (CI run).
    * - C2
      - Nothing coordinates the change from electrical idle to data with the far end, so step 2 of training can
        run on slicer noise and keep an arbitrary code with no flag.
      - serious
-     - After the trim the sequencer waits in a state with a trim-done status bit, and leaves it on a
-       data-present control bit or on a time-out with a flag. A late-data case joins the logic bench.
-     - Not built yet (``training_handshake`` on the pending list).
+     - After the trim the sequencer waits in ``wait_data`` with ``trim_done`` set, and leaves it when
+       ``data_present`` is written or on ``data_timeout``.
+     - The logic cases ``late_data`` and ``data_timeout`` (CI run).
    * - C3
      - The drawn ``slice`` is a parent and so in no signoff configuration, which leaves it without DRC, LVS or
        extraction, and the extracted rows could pass on the schematic.
@@ -102,7 +105,75 @@ Findings
      - ``slice`` gets its own configuration of kind analog once drawn, and the lane command extracts the
        current layout and fails if either half still uses the schematic.
      - Not built yet (``slice_layout`` on the pending list).
+   * - D1
+     - The receiver pad sat between ``rxp`` and ``rxn`` in the lane deck, while the channel and the
+       return-loss bench put 200 fF from each pad to ground.
+     - minor
+     - One pad model, each pad to ground, in every deck.
+     - The lane deck and the phase deck (``benches/lanelib.py``) and the ``input`` bench; the lane bench's tests
+       check the pad instances of the generated deck.
+   * - D2
+     - No lane run in CI carried tap current, and the summer limits, so the eye rows read its swing more than
+       the equaliser.
+     - serious
+     - A DFE lane bench at ss with the lowest boost code and the tap that the logic trains there, and the
+       summer's limiting in the model.
+     - Rows ``dfe_errors_ss``, ``dfe_bits_ss``, ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss`` (taps 12 and 12,
+       0 errors in 272 bits, 8.3 % model error, CI run).
+   * - D3
+     - Raw slicer offset sigma near 13.5 mV at the summer input, and the ff trim range only 4 % over what the
+       error slicer needs.
+     - serious
+     - Wider latch, input and trim pairs in the slicer, a 20/0.25 summer pair, and a trim DAC reaching 357 mV
+       at ff.
+     - The ``offset`` bench, 20 samples at each of tt, ss and ff, prints raw and trimmed offset and the range
+       margin of each sample: raw sigma 9.2, 8.8 and 9.3 mV, trimmed worst 5.81 mV, least range margin
+       28 (ff) mV (CI run).
+   * - D4
+     - The trim bench clocked the slicer from an ideal pulse and fed it ideal 20 µA sources.
+     - minor
+     - The clock through a 100 Ω source and ``clkbuf``, the currents from ``bias``.
+     - ``benches/trim.sp`` (rows ``trim_step`` and ``trim_range``, CI run).
+   * - D5
+     - The pulse run that set the clock phase took 8 to 13 minutes a corner, and the lane timed out under load.
+     - serious
+     - The phase from a small deck without the divider and demultiplexers, 312 bits sent, the kit's ngspice
+       settings in every deck folder, ``method=trap``, CPU seconds printed.
+     - The README's budget table from the CI run: the lane took 22.0, 20.7 and 28.7 minutes of wall time at tt, ss
+       and ff against a 75-minute time-out.
+   * - E1
+     - CI would not fit once the chain, the extraction and the flow land.
+     - serious
+     - Offset samples sharing every transient, the DFE lane as its own bench, the idle run as a make target,
+       CI under 60 minutes.
+     - The CI run took 43 minutes. An offset sample took 3.2 minutes of wall time on average at ff in that run, and about 120 CPU seconds at ff in a quieter run, over the plan's 90 s
+       (``offset_cost`` and ``ci_time`` on the pending list). The idle run is not built (``idle``).
+   * - E2
+     - The tap loop bench is built from leaves, so the drawn cell would never enter it, and its window
+       ignores duty cycle and skew.
+     - serious
+     - The loop bench on two ``slice`` instances, with the ``ck_o`` to ``ck_e`` interval measured in the same run.
+     - Not built yet (``slice_layout`` on the pending list).
+   * - E3
+     - A live or held far end during the trim leaves a silent wrong trim.
+     - serious
+     - A coupling wait register resetting to 12,000 word clocks (60 µs); after a walk stops at c, votes at
+       c − 3 and c + 3 of at least 15 of 16 each way, else up to three retries and ``trim_timeout``.
+     - The logic cases ``far_end_live`` (ends in ``trim_timeout``) and ``far_end_held`` (a correct trim after the
+       reset value of the wait), CI run.
+   * - E4
+     - The DFE lane row could not fail, because the lane is error-free at boost 0 with taps 0 to 12.
+     - serious
+     - The DFE bench also prints its model error and the trained tap against round(h1 / step).
+     - ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss``: h1 of 55.5 mV and a step of 5.76 mV give
+       an ideal tap of 10, and the trained taps miss it by 2 steps (CI run). A planted LMS sign
+       slip ends the taps at −31 in the logic bench.
+   * - E5
+     - One leaf file cannot be both drawn and schematic, because LVS refuses the wire loads.
+     - minor
+     - Wire loads of nets that cross the cell's edge move into ``lane.spice`` and the benches.
+     - Not built yet (``slice_layout`` on the pending list).
 
 Checked and found sound in the first review: return loss with a 20 % termination spread, CTLE and summer
 headroom at ss, boost at ss under a constant-gm bias, the tap range, the 2.5 ns word interface, bias wake, the
-divider's start phase, and the CPU budget.
+divider's start phase, and the CPU budget. The CPU budget did not hold (E1).

@@ -125,6 +125,16 @@ A dead tap loop passed its timing row
    24 mV and ``tap_loop`` still timed 90 % of that step, 173 to 319 ps. Row ``tap_loop_step_ss`` now holds the
    full-scale step above 150 mV at ss (347 mV with the present slicer).
 
+Trim reach past the search window
+   At ss and -40 °C and at ff with high res and cap, the threshold at code ±127 lies beyond the summer's whole
+   output swing, so the trim bench's search over ±0.7 V ended on its window and printed nothing. The search now
+   spans ±1 V, and a code-127 reach beyond it is printed as the window, a lower bound of the range.
+
+Trim step under its floor at ff with high res and cap (open)
+   At ff devices, 1.89 V and -40 °C with high res and cap, the trim step is 1.98 mV against the 2 mV floor of
+   ``trim_step`` (``make crossed``, schematic). The locked corners give 2.47 to 3.42 mV. It is on the pending
+   list.
+
 Slicer, summer and trim DAC
 ---------------------------
 
@@ -167,3 +177,35 @@ Lane wake set by the trim DAC
    to settle within 1 % at ss, which put the model's wake at 64 word clocks, exactly on the limit. Units of
    0.5/4 µm halve the gate area, and the wake at ss falls to 32 word clocks (``signoff sim ... model --corner
    ss``, schematic), with the trim step at 2.69, 3.42 and 2.44 mV at tt, ss and ff.
+
+Lane bench
+----------
+
+Netlist expansion mistaken for the operating point
+   The lane deck spent about 190 s before its transient, which was read as a slow operating point. It was
+   the expansion of the kit's models without the kit's ngspice settings file. Each deck folder now gets the
+   same settings that signoff uses, and the expansion takes about 20 s.
+
+Clock phase moved by slicer kickback
+   The phase was set on the largest sample of the pulse response at the even summer output, and slicer
+   kickback moved that sample by up to 20 ps between runs, which moved the eye by 13 mV. The peak is now a
+   parabola fitted over ±0.25 UI.
+
+Pulse run as long as the lane
+   The phase came from a run of the whole lane deck, 8 to 13 minutes a corner. A deck of the channel, CTLE,
+   summers, slicers, bias and clock buffer, with one flip-flop load on ``ck_o`` in place of the divider and
+   demultiplexers, gives the same latency, clock delay and main cursor at tt in 48 s.
+
+Lane at ff near half its time-out
+   At ff each time point needs 5.4 Newton iterations against 4.3 at tt, and 14 % of time points are
+   rejected. Gear integration, ``bypass=1`` (which stopped the divider) and a 50 ps step limit did not help.
+   The lane took 30 minutes of wall time at ff in a CI run with other simulations beside it, so the lane and
+   DFE benches have a 75-minute time-out.
+
+Model
+-----
+
+Held far end left a permanent offset
+   The first model ended every pulse at a fixed length, so a far end holding its last bit left 11 to 20 mV of
+   offset that never decayed, and the logic trimmed about 7 codes off. The model now carries the board
+   capacitors as a slow state that decays with the short's time constant (about 9 µs).

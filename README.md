@@ -5,7 +5,9 @@ lossy board channel from the pad to a 16-bit word at 1.6 Gb/s NRZ, on the kit's 
 from −40 to 105 °C. The front end is a CML input buffer merged with the CTLE: one stage gives the 100 Ω
 differential termination and the equalisation, with its degeneration resistor and capacitor switched in four
 boost codes. Behind it sits a half-rate one-tap DFE with even and odd CML summers, four StrongARM slicers with
-trim DACs and SR latches, and transistor 1:4 demultiplexers clocked from an 800 MHz bench clock.
+trim DACs and SR latches, and transistor 1:4 demultiplexers clocked from an 800 MHz bench clock. The logic,
+`rx_digital`, trims every slicer, adapts the tap and picks the boost code by itself, on a bit-level model
+at each corner, and the transistor lane then runs on the codes that it found.
 
 ```
  rxp/rxn ─► ctle ──┬─► summer e (+tap_dac ◄ d odd) ──┬─► slicer de (+trim_dac) ─► sr_latch ─────────► demux4 ─► data[3:0]
@@ -14,32 +16,39 @@ trim DACs and SR latches, and transistor 1:4 demultiplexers clocked from an 800 
                                                       └─► slicer eo (+trim_dac) ─► sr_latch ─► dff ─► demux4 ─► err[7:4]
  ckp/ckn 800 MHz ─► clkbuf ─► ck_e, ck_o ─► slicers; ck_e ─► odd retiming dff; ck_o ─► divider ─► 400, 200 MHz ─► demux4
  bias (en) ─► every tail current of the data path
+ data[7:0], err[7:0] @ 200 MHz ─► rx_digital ─► word[15:0] @ 100 MHz; codes, short, bias_en ─► lane
 ```
 
 ## Results
 
-Every figure below comes from the schematic, because no block is drawn yet, and from one run: `signoff run
-signoff/grorx.toml` as `.ci/run` calls it in a clean clone (`build/signoff/grorx/spec/table.md` holds the
-whole table). The lane's codes come from `make sweep` at tt (`tests/cases/code_sweep.csv`): boost code 3 and
-tap code 0 gave the largest eye of sixteen error-free points, with every trim and threshold at code 0. They
-are not yet found by the logic, which is not built.
+Every figure below comes from one run, `signoff run signoff/grorx.toml` as `.ci/run` calls it in a clean clone
+of commit 6f0974f with an empty HOME (`build/signoff/grorx/spec/table.md` holds the whole table). Transistor
+figures are from the schematic, because no block is drawn yet; the model's figures are marked. The lane's
+codes are the ones that `rx_digital` found on the bit-level model at the same corner, with the model fitted
+from block simulations of that run.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors in 304 bits compared | schematic |
-| `prbs_bits_tt` | ≥ 254 bits | 304 | schematic |
-| `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 304 bits at each of tt, ss and ff | schematic only, extraction pending (`slice_layout`) |
-| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | 493 mV | schematic only, extraction pending |
-| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | 0.88 UI | schematic only, extraction pending |
-| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.41 pJ/bit | schematic |
-| `ctle_boost_ss` | ≥ 7 dB | 10.28 dB (codes 0 to 3: 3.10, 5.41, 8.22, 10.28 dB) | schematic |
+| `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors, 272 bits checked by the logic's PRBS7 checker (296 by the bench's own compare) | schematic |
+| `prbs_bits_tt` | ≥ 254 bits | 272 | schematic |
+| `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 272 bits at each of tt, ss and ff | schematic only, extraction pending (`slice_layout`) |
+| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | 533 mV | schematic only, extraction pending |
+| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | 0.90 UI | schematic only, extraction pending |
+| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.49 pJ/bit | schematic |
+| `model_agreement`, model eye against the lane | ≤ 20 % | 7.2, 5.9 and 13.1 % at tt, ss and ff | model against schematic |
+| `ctle_boost_ss` | ≥ 7 dB | 10.22 dB | schematic |
 | `return_loss` | ≥ 12 dB | 19.9 dB, least of 25.8, 19.9 and 20.8 dB at tt, ss and ff | schematic |
-| `offset_trimmed`, `model_agreement`, `wake`, logic and flow rows | | not measured | pending: offset bench, model, logic and flow not built |
+| `offset_trimmed` (stretch ≤ 6 mV) | ≤ 10 mV | 5.81 mV, worst of 60 samples (20 at each of tt, ss and ff), both slicers | schematic |
+| `offset_raw` (recorded) | none | sigma 9.2, 8.8 and 9.3 mV at tt, ss and ff over both slicers of 20 samples, worst 20.8 mV | schematic |
+| `wake`, word clocks from leaving idle to error-free words | ≤ 64 | 28, 32 and 26 at tt, ss and ff | model, bias wake of 111, 131 and 97 ns from a transistor step of `bias.en` |
+| `logic_failures`, `logic_cases`, `logic_unknown_outputs` | 0, ≥ 6, 0 | 0 failures in 11 cases, 0 unknown output bits | Icarus, model at tt |
+| `flow_*` | | not measured | pending: the flow script is not built |
 
-At tt, ss and ff the eye measures 417, 493 and 383 mV and 0.92, 0.88 and 0.92 UI, and the energy 8.41, 7.74
-and 9.01 pJ/bit. The lane's benchmark, the ngspice CPU time a simulated bit, was 2.32, 1.97 and 2.65 s at
-tt, ss and ff with the three corners running side by side. A 304-bit run proves no low error rate, and
-ngspice's devices make no noise in a transient.
+A 272-bit run proves no low error rate, and ngspice's devices make no noise in a transient. The model states
+its noise (1.04, 1.15 and 0.95 mV rms referred to the summer input at tt, ss and ff, from a `.noise` run of the
+front end and 0.8 mV rms of slicer noise) and no jitter. The lane's eye at tt, ss and ff is 449, 533 and 378 mV and the
+model's 482, 565 and 428 mV. The energy is 8.49, 7.81 and 9.09 pJ/bit at tt, ss and ff. The sixteen capture flops of the
+logic sit on their own supply in the lane deck, so the energy counts the lane alone, clock buffers included.
 
 ![eye at tt](doc/eye_tt.png)
 
@@ -47,11 +56,189 @@ The plan's own budgets are rows of `signoff/grorx.toml` beside the specification
 
 | row | limit | figure | source |
 |---|---|---|---|
-| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 392 ps | schematic |
-| `trim_step`, trim step at the summer input | 2 to 4 mV | 2.20 to 3.35 mV over the corners | schematic |
-| `trim_range`, trim range each way at the summer input | ≥ 300 mV | 316 mV at ff, 475 mV at ss | schematic |
-| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 435 ps at ss, 515 ps at ff | schematic |
+| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 409 ps | schematic |
+| `tap_loop_step_ss`, full tap step in that run | ≥ 150 mV | 347 mV | schematic |
+| `tap_loop_ss_cold`, tap-1 loop at ss and −40 °C | ≤ 560 ps | 413 ps | schematic |
+| `ctle_boost_ss_cold`, boost at ss and −40 °C | ≥ 7 dB | 10.01 dB | schematic |
+| `dfe_errors_ss`, `dfe_bits_ss`, lane at boost code 0 with its trained tap | 0, ≥ 254 | 0 errors in 272 bits | schematic |
+| `dfe_model_agreement_ss` | ≤ 20 % | 8.3 % | model against schematic |
+| `dfe_tap_error_ss`, trained tap against round(h1 / step) | ±3 steps | +2 (taps 12 and 12 against an ideal 10, from h1 of 55.5 mV and a 5.76 mV step) | schematic and model fit |
+| `trim_step`, trim step at the summer input | 2 to 4 mV | 2.47 to 3.42 mV over the corners | schematic |
+| `trim_range`, trim range each way at the summer input | ≥ 300 mV | 357 mV at ff, 404 at tt, 515 at ss | schematic |
+| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 432 ps at ss, 514 ps at ff | schematic |
 | `demux_order`, words out of order | 0 | 0 at ss and ff | schematic |
+
+The three faults of `signoff/grorx.toml` were each caught in the same run: a slipped CTLE boost decode fails
+`ctle_boost_ss`, a bias start-up device on the wrong node fails `wake` (the bias never restarts after idle),
+and a sign slip in the LMS update fails `logic_failures`.
+
+### Training at each corner
+
+The model bench prints, for each boost code, the median "1" level that the tap adaptation tracks, the inner
+level at which one "1" in sixteen falls below (the level that the logic compares) and the model's eye. Every
+corner keeps boost code 3. The median level varies little with boost (243 to 271 mV at tt), while the inner
+level and the eye grow by about 40 % from code 0 to code 3, so the inner level separates the codes far
+better. The logic case `median_against_inner` covers a lane in which the median level favours code 0.
+
+| corner | boost code | median level (mV) | inner level (mV) | model eye (mV) |
+|---|---|---|---|---|
+| tt | 0, 1, 2, 3 | 250, 270, 243, 271 | 176, 215, 208, 250 | 301, 383, 388, 482 |
+| ss | 0, 1, 2, 3 | 281, 314, 292, 322 | 207, 262, 267, 291 | 360, 480, 511, 565 |
+| ff | 0, 1, 2, 3 | 247, 257, 222, 244 | 168, 197, 183, 222 | 283, 344, 333, 428 |
+
+Trained codes on the lane: boost 3 at every corner, taps (even, odd) of (0, −1), (−2, −1) and (0, −1) at tt, ss
+and ff, data trims 0 and 1, and error slicers at −82, −82 and −85 (trim minus threshold). At boost code 0 and
+ss the taps are 12 and 12. These figures are from the model bench of the CI run (model).
+
+![training trace](doc/training_trace.png)
+
+### Crossed corners
+
+`make crossed` runs the short benches once, outside CI, at ss devices and −40 °C, ff devices at 105 °C and
+1.71 V, ss devices with low res and cap, and ff devices with high res and cap. Its record is
+`tests/cases/crossed_corners.csv`. The bias reference did not start at ss and −40 °C and was mended (see
+`doc/failures.rst`), and the demultiplexer bench's order check was tied to one start phase of the divider and
+was mended. In the last record, 39 of its 40 rows pass. The trim step at ff devices with high res and cap is 1.98 mV
+against the 2 mV floor (`crossed_trim_ff_rc_high` on the pending list).
+
+### Benches and their cost
+
+CPU and wall time of each bench in the same full run, on 8 cores with every other bench beside it. Every
+bench finished within half its time-out.
+
+| bench | corners | samples | CPU minutes a run | wall minutes a run | time-out |
+|---|---|---|---|---|---|
+| `lane` | tt, ss, ff | 1 | 16.4, 15.5, 22.9 | 22.0, 20.7, 28.7 | 75 |
+| `dfe` | ss | 1 | 14.1 | 14.5 | 75 |
+| `model` | tt, ss, ff | 1 | 1.0, 1.0, 1.9 | 1.5, 1.3, 2.5 | 10 |
+| `logic` | none | 1 | 1.2 | 1.0 | 10 |
+| `offset` | tt, ss, ff | 20 each | not logged | 1.6, 1.1, 3.2 mean (2.4, 1.3, 5.9 most) | 30 |
+| `demux` | ss, ff | 1 | not logged | 6.1, 6.6 | 30 |
+| `trim` | tt, ss, ff | 1 | not logged | 2.2, 1.9, 4.0 | 30 |
+| `tap_loop` | ss, ss at −40 °C | 1 | not logged | 1.2, 1.0 | 30 |
+| `ctle`, `input` | ss (and ss at −40 °C), every corner | 1 | not logged | under 0.1 | 30 |
+
+The whole CI run took 43 minutes of wall time and 193 CPU minutes, against the plan's 30 minutes (`ci_time` on
+the pending list). The DFE bench and the block rows queue behind the 60 offset samples, because signoff starts
+the runs in the order of the rows. The command benches print their own CPU seconds. The decks' CPU time is not
+logged, so only their wall time is given. `make crossed` ran beside this CI run on two more cores.
+
+## rx_digital
+
+`rx_digital` (`rtl/`) trains the lane and builds its word. It runs on the 200 MHz word clock alone, which keeps
+running in idle, and captures `data[7:0]` and `err[7:0]` on its rising edge. Reset is asynchronous and is
+released on the word clock through two flip-flops. Every output is 0 or 1 from the assertion of reset on.
+
+The word is built in time order, oldest bit in `word[0]`: each word clock adds `data[4]`, `data[0]`,
+`data[5]`, `data[1]`, `data[6]`, `data[2]`, `data[7]`, `data[3]`, and `word_valid` is high for one clock in
+two. There is no framing, so the word boundary falls where the reset left it.
+
+| port | width | direction | function |
+|---|---|---|---|
+| `clk` | 1 | in | 200 MHz word clock |
+| `rst_n` | 1 | in | asynchronous reset, low true |
+| `data`, `err` | 8 each | in | decisions of the data and error slicers, captured on the rising edge |
+| `word` | 16 | out | received bits, oldest in bit 0 |
+| `word_valid` | 1 | out | high for one clock as each `word` is given |
+| `bias_en` | 1 | out | lane bias, low before the first start and in idle |
+| `short` | 1 | out | input short, asserted through the coupling wait and the trim |
+| `boost` | 2 | out | CTLE boost code |
+| `tap_e`, `tap_o` | 6 each | out | tap-1 codes, sign in bit 5 |
+| `trim_de`, `trim_ee`, `trim_do`, `trim_eo` | 8 each | out | trim codes of the four slicers, sign in bit 7 |
+| `reg_addr`, `reg_wdata`, `reg_we` | 6, 16, 1 | in | register port, written on the rising edge |
+| `reg_rdata` | 16 | out | contents of `reg_addr` as it was at the last rising edge |
+
+Every code pin is sign and magnitude. Inside the logic and in the registers, codes are two's complement.
+
+### Training
+
+Training starts when `start` is written. The sequencer raises `bias_en`, asserts `short` and waits out the
+board coupling time (`couple_wait`). It then trims the four slicers at each boost code in turn, starting from
+code 0 at boost 0 and from the previous boost code's set after that. The slicers walk in lockstep. Each round
+waits the settle count and then counts the 1s of each slicer over 16 samples (4 word clocks). A slicer with
+more 1s than 0s steps its code down, one with fewer steps up, and the walk stops at the code where the
+majority changes. The code is accepted when the votes at 3 codes below and 3 above are at least 15 of 16 0s
+and 15 of 16 1s. Otherwise the walk restarts from the found code, at most three times, and then the step ends
+with `trim_timeout`. A slicer whose walk would pass ±127 ends the step with `cal_fail` and its number in
+`cal_slicer`. The step also ends with `trim_timeout` after 65,535 word clocks at one boost code.
+
+After the trim, `short` is released and the sequencer waits in `wait_data` with `trim_done` set until
+`data_present` is written, or ends with `data_timeout` after `data_wait` × 64 word clocks.
+
+Each boost code is then adapted with its own trim set. Sign-sign LMS moves each tap by the product of the
+sign of its half's error and the sign of the other half's previous decision, and moves one shared error
+threshold by the sign of the error, both only on samples whose decision is 1. Taps and threshold carry 4
+fractional bits. The pins follow the rounded values, and every change of a rounded value holds all updates
+for the settle count, so no update is made on words from before the change. Taps and threshold are averaged
+over windows of 256 word clocks, and the step ends when no mean has moved by more than one code since the
+previous window. The taps are then held at their means, and the threshold starts from its mean, the median
+level. It moves up 1 on a sample above it and down 15 below it (in sixteenths of a DAC step), so it settles
+where one "1" in sixteen falls below. The mean of its last window is the code's data level. Either step that
+has not settled after 32 windows ends with `lms_timeout` or `level_timeout` and keeps its means.
+
+An error slicer's code is its trim minus the threshold, saturated at ±127. Once it reaches ±127 the boost
+code's adaptation stops and its `lvl_sat` bit is set. The boost code with the largest data level among those
+that did not saturate is kept, the higher code on a tie, and the sequencer enters `run`. If all four
+saturated, the sequencer ends in `fail`. In `run` the kept code's set, taps and data level are on the pins and
+the PRBS7 checker is restarted.
+
+Writing `start` again restarts training from any state. `fail` holds every code.
+
+### Idle and manual codes
+
+While `idle` is set, `bias_en` is low and every code is held. Training steps pause and repeat their settle
+count when idle is left, and the checker holds its counts while its generator keeps time with the far end.
+Leaving idle needs no retraining. With `manual` set, the manual registers drive the boost, tap and trim pins
+in place of the sequencer, which keeps running underneath.
+
+### PRBS7 checker
+
+The checker takes `word[15:0]` as the logic gives it, so it also checks the bit order. After a restart it
+takes one word as history and locks on the next word whose 16 bits all satisfy x^7 + x^6 + 1 from the
+received bits, unless the last 7 bits are all 0. Once locked it runs its own generator and counts each
+received bit that differs, so one flipped bit counts once. Counts saturate at 2^32 − 1.
+
+### Registers
+
+| address | name | access | reset | contents |
+|---|---|---|---|---|
+| 0x00 | `ctrl` | rw | 0 | bit 0 `start` (reads 0), 1 `idle`, 2 `manual`, 3 `data_present`, 4 `check_restart` (reads 0) |
+| 0x01 | `status` | r | 0 | bits 3:0 state, 4 `trim_done`, 5 `trained`, 6 `cal_fail`, 8:7 `cal_slicer`, 9 `trim_timeout`, 10 `data_timeout`, 11 `lms_timeout`, 12 `level_timeout`, 13 checker locked, 15:14 kept boost code |
+| 0x02 | `status2` | r | 0 | bit b is `lvl_sat` of boost code b, bits 3:0 |
+| 0x03 | `couple_wait` | rw | 12,000 | coupling wait in word clocks (60 µs) |
+| 0x04 | `settle` | rw | 8 | settle count in word clocks, bits 7:0 |
+| 0x05 | `data_wait` | rw | 4,096 | data time-out in units of 64 word clocks |
+| 0x06, 0x07 | `check_errors` | r | 0 | checker error count, low and high half |
+| 0x08, 0x09 | `check_bits` | r | 0 | bits checked, low and high half |
+| 0x10 to 0x16 | manual codes | rw | 0 | boost, `tap_e`, `tap_o`, `trim_de`, `trim_ee`, `trim_do`, `trim_eo` |
+| 0x18 to 0x1E | pin codes | r | 0 | the codes on the pins, same order |
+| 0x20 + 8 × b + n | trained codes of boost code b | r | 0 | n = 0 to 3 trims `de`, `ee`, `do`, `eo`, 4 `tap_e`, 5 `tap_o`, 6 median level, 7 data level |
+
+Codes read back sign-extended to 16 bits. Levels are in sixteenths of a trim DAC step. A manual tap of −32 or
+trim of −128 is taken as −31 or −127.
+
+State codes are 0 `off`, 1 `couple`, 2 `trim`, 3 `wait_data`, 4 `adapt`, 5 `select`, 6 `run` and 7 `fail`.
+Slicers are numbered 0 `de`, 1 `ee`, 2 `do` and 3 `eo`.
+
+### Logic bench
+
+The `logic` bench (`benches/logic.py`) runs these cases in Icarus under cocotb, with the loops closed around
+the bit-level model at its committed typical parameters, and prints `failures`, `cases`, `unknown_outputs` and
+`cpu_s`. A case that fails is counted, and the bench exits non-zero only when it cannot run.
+
+| case | what must hold |
+|---|---|
+| `reset_known` | no output bit is X or Z from the assertion of reset on, through 200 clocks of random inputs and reads of every address |
+| `normal_training` | with slicer and CTLE offsets added, each boost code's trims within 2 codes of a bisection on the model, taps within 3 codes of the zero of the sign-sign product on the model's waveform, the kept code and its own set on the pins, no flag, no checker error |
+| `offset_beyond_range` | an odd data slicer offset of 1.5 times the trim range ends the trim in `fail` with `cal_fail` and slicer `do`, its code at −127 and held |
+| `data_timeout` | without `data_present`, the wait ends with `data_timeout` after `data_wait` × 64 word clocks |
+| `late_data` | `trim_done` holds for 5,000 word clocks with the far end idle and 1,000 with it sending, then training completes once `data_present` is set |
+| `level_saturates` | boost code 0 with 1.4 times its CTLE gain and the trim DAC at 0.72 of its curve sets `lvl_sat` for that code alone, its level stays in range and is not kept although it is the largest |
+| `median_against_inner` | boost code 0 with 1.25 times its CTLE gain has the largest median level but not the largest data level, and the code with the largest data level is kept |
+| `idle_wake` | idle drops `bias_en` and holds every code for 400 word clocks, words are error-free within 64 word clocks of leaving it, and the trained codes and state are unchanged |
+| `checker_exact` | on manual codes, 13 words with known flipped data bits add exactly that many errors, flipped `err` bits add none, and the pins return to the sequencer's codes when `manual` is cleared |
+| `far_end_live` | PRBS7 from the far end through the short ends in a trim within 2 codes of the reference or in `trim_timeout` |
+| `far_end_held` | the far end holding its last bit from the start, with the reset value of `couple_wait`, ends likewise |
 
 ## Word interface
 
@@ -68,11 +255,31 @@ each end, with skin and dielectric loss. It loses 14.0 dB at 800 MHz between 100
 a main cursor of 0.43 of the DC level with cursors of 0.03 before and 0.18 after (`python -m model.channel
 --cursors`, from the exact RLGC model). No compliance with a standard is claimed. The bench driver launches
 800 mVppd PRBS7 into 100 Ω from a 100 Ω source with 60 ps edges, through 100 nF coupling capacitors, and
-holds its mean level for the operating point and 10 ns. The 800 MHz clock comes from the same kind of source,
-and its phase at each corner is set from a transistor pulse response through the channel, the CTLE and the
-summer.
+holds its mean level for the operating point and 2 ns. The 800 MHz clock comes from the same kind of source,
+and its phase at each corner is set from a transistor pulse response through the channel, the CTLE, the summer
+and the clock buffer, in a small deck that leaves out the divider and the demultiplexers. Each pad is 200 fF to
+ground, at both ends of the channel.
 
 ![channel loss](doc/channel_loss.png)
+
+## Bit-level model
+
+`model/` is a bit-by-bit model of the lane that reads as its equations. The channel is the exact RLGC line
+of the bench, loaded by the CTLE's simulated input impedance. The CTLE at each boost code is its simulated AC
+response, the summer its simulated DC transfer (it limits near ±300 mV) followed by a one-pole fit, and the
+tap and trim DACs their measured value at every code. Each slicer adds its offset, its trim curve and a
+stated noise. The short's resistance and the far end's state (electrical idle, data, or a held bit decaying
+through the short and the board capacitors) are inputs, and the CTLE's share of the offset scales with its DC
+gain at each code. While `bias_en` is low, and for the bias wake time after it rises, the slicers see no
+signal. A code change reaches the outputs after 3 word clocks. The model runs at 64,000 to 74,000 bits per CPU
+second, and trains the logic in about 20 CPU seconds at any corner.
+
+`benches/modelbench.py` fits it at each corner from three ngspice decks (the front end in AC, DC and noise,
+the DAC codes, and a step of `bias.en` with every consumer attached), and the `model` bench trains
+`rx_digital` on it in Icarus under cocotb, then idles it for 1 µs and counts the word clocks to the first
+error-free word. The `lane` bench does the same and then runs the transistor lane with exactly the codes
+found, replays its demultiplexer outputs through `rx_digital`, and fails if the checker and its own compare
+disagree. The committed `model/params_tt.json` is the fit at tt that the logic bench uses.
 
 ## Running it
 
@@ -80,24 +287,26 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment and the channel, then runs the transistor lane at the typical corner and prints its errors, bits compared, eye, energy and CPU time per bit |
+| `make lane` | builds the Python environment and the channel, then trains the logic on the model and runs the transistor lane at the typical corner, printing its errors, bits checked, eye, energy, model agreement and CPU time |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs the system packages and calls `make check`. Other targets are `make sweep` (the boost and
-tap sweep that picks the lane's codes), `make channel` (regenerates the channel netlist) and `make plots`.
+`.ci/run` installs the system packages and calls `make check`. Other targets are `make crossed` (the crossed
+corners), `make sweep` (the boost and tap sweep of the first lane, kept as a recorded design run in
+`tests/cases/code_sweep.csv`), `make channel` (regenerates the channel netlist) and `make plots`.
 
 The project needs `signoff`, its sign-off tool, on the path. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`. It also
-needs ngspice, the SKY130 kit under `$PDK_ROOT` (sky130A) and Python 3 with `venv`. The Python packages come
-from `requirements.txt`.
+needs ngspice, Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT` (sky130A) and Python 3 with `venv`. The
+Python packages, cocotb among them, come from `requirements.txt`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: leaves `bias`, `ctle`, `summer`, `tap_dac`, `slicer`, `trim_dac`, `sr_latch`, `clkbuf`, `dff`, and parents `slice`, `divider`, `demux4`, `lane` |
-| `benches/` | ngspice decks, the lane command bench, the code sweep, and the generated channel netlist |
-| `model/` | the channel model and its ladder generator, the bench sources and the lane's measurements |
+| `rtl/` | `rx_digital` in SystemVerilog, one module a file |
+| `model/` | the channel model and its ladder generator, the bit-level model and its parameters, the bench sources and the lane's measurements |
+| `benches/` | ngspice decks, the command benches (`lane`, `dfe`, `model`, `logic`), the model fit, training and replay, the crossed-corner run, the code sweep and the generated channel netlist |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests, cases written here (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `tests/` | unit tests, the logic bench's cases (`tests/logic/`), cases written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review, design failures and plots |
