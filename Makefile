@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup channel lane sweep test check plots clean crossed
+.PHONY: all setup channel layout lane sweep test check plots clean crossed
 
 all: check
 
@@ -19,7 +19,16 @@ benches/channel.spice: model/channel.py | setup
 
 channel: benches/channel.spice
 
-lane: setup channel
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the drawn cell is always redrawn, because a planted layout fault patches the scripts in a copy
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/slice.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/layout/slice.gds
+
+lane: setup channel layout
 	signoff sim signoff/grorx.toml lane --corner tt
 
 sweep: setup channel
@@ -31,7 +40,7 @@ crossed: setup
 test: setup channel
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -42,6 +51,7 @@ plots: setup channel
 	$(PYTHON) -m model.channel --plot doc/channel_loss.png
 	$(PYTHON) benches/plot_eye.py $(LANE_RUN) --corner tt --out doc/eye_tt.png --title "transistor lane, tt, schematic ($(LANE_RUN))"
 	$(PYTHON) benches/plot_training.py $(MODEL_RUN) --out doc/training_trace.png --title "rx_digital trained on the model, tt ($(MODEL_RUN))"
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/slice.gds -rd out=doc/slice_layout.png
 
 clean:
 	rm -rf build

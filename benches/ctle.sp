@@ -1,27 +1,77 @@
-ctle boost at the four codes, fed by bias, loaded by both summers
+ctle boost at the four codes, fed by bias, loaded by both slices and the error slicers
+.include $ROOT/circuits/slice.spice
 
 vdd vdd 0 {vdd}
 
 * one copy of the front end for each code, b1 b0 tied to rails
-xbias0 vdd ib0 ibe0 ibo0 vdd vdd vdd vdd vdd vdd vdd 0 bias
+* slicer clocks held low for precharge, tap and trim codes 0
+xbias0 vdd ib0 ibse0 ibso0 ibte0 ibto0 ibtde0 ibtee0 ibtdo0 ibteo0 vdd 0 bias
 xctle0 inp0 inn0 outp0 outn0 0 0 0 ib0 vdd 0 ctle
-xsume0 outp0 outn0 sep0 sen0 ibe0 vdd 0 summer
-xsumo0 outp0 outn0 sop0 son0 ibo0 vdd 0 summer
+xslice_e0 outp0 outn0 sep0 sen0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdep0 sden0
++ ibse0 ibte0 ibtde0 vdd 0 slice
+xslice_o0 outp0 outn0 sop0 son0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdop0 sdon0
++ ibso0 ibto0 ibtdo0 vdd 0 slice
+xtrim_ee0 0 0 0 0 0 0 0 0 ibtee0 tree_p0 tree_n0 vdd 0 trim_dac
+xslicer_ee0 sep0 sen0 tree_p0 tree_n0 0 seep0 seen0 vdd 0 slicer
+xtrim_eo0 0 0 0 0 0 0 0 0 ibteo0 treo_p0 treo_n0 vdd 0 trim_dac
+xslicer_eo0 sop0 son0 treo_p0 treo_n0 0 seop0 seon0 vdd 0 slicer
+cw_ctp0 outp0 0 20f
+cw_ctn0 outn0 0 20f
+cw_sep0 sep0 0 6f
+cw_sen0 sen0 0 6f
+cw_sop0 sop0 0 6f
+cw_son0 son0 0 6f
 
-xbias1 vdd ib1 ibe1 ibo1 vdd vdd vdd vdd vdd vdd vdd 0 bias
+xbias1 vdd ib1 ibse1 ibso1 ibte1 ibto1 ibtde1 ibtee1 ibtdo1 ibteo1 vdd 0 bias
 xctle1 inp1 inn1 outp1 outn1 vdd 0 0 ib1 vdd 0 ctle
-xsume1 outp1 outn1 sep1 sen1 ibe1 vdd 0 summer
-xsumo1 outp1 outn1 sop1 son1 ibo1 vdd 0 summer
+xslice_e1 outp1 outn1 sep1 sen1 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdep1 sden1
++ ibse1 ibte1 ibtde1 vdd 0 slice
+xslice_o1 outp1 outn1 sop1 son1 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdop1 sdon1
++ ibso1 ibto1 ibtdo1 vdd 0 slice
+xtrim_ee1 0 0 0 0 0 0 0 0 ibtee1 tree_p1 tree_n1 vdd 0 trim_dac
+xslicer_ee1 sep1 sen1 tree_p1 tree_n1 0 seep1 seen1 vdd 0 slicer
+xtrim_eo1 0 0 0 0 0 0 0 0 ibteo1 treo_p1 treo_n1 vdd 0 trim_dac
+xslicer_eo1 sop1 son1 treo_p1 treo_n1 0 seop1 seon1 vdd 0 slicer
+cw_ctp1 outp1 0 20f
+cw_ctn1 outn1 0 20f
+cw_sep1 sep1 0 6f
+cw_sen1 sen1 0 6f
+cw_sop1 sop1 0 6f
+cw_son1 son1 0 6f
 
-xbias2 vdd ib2 ibe2 ibo2 vdd vdd vdd vdd vdd vdd vdd 0 bias
+xbias2 vdd ib2 ibse2 ibso2 ibte2 ibto2 ibtde2 ibtee2 ibtdo2 ibteo2 vdd 0 bias
 xctle2 inp2 inn2 outp2 outn2 0 vdd 0 ib2 vdd 0 ctle
-xsume2 outp2 outn2 sep2 sen2 ibe2 vdd 0 summer
-xsumo2 outp2 outn2 sop2 son2 ibo2 vdd 0 summer
+xslice_e2 outp2 outn2 sep2 sen2 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdep2 sden2
++ ibse2 ibte2 ibtde2 vdd 0 slice
+xslice_o2 outp2 outn2 sop2 son2 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdop2 sdon2
++ ibso2 ibto2 ibtdo2 vdd 0 slice
+xtrim_ee2 0 0 0 0 0 0 0 0 ibtee2 tree_p2 tree_n2 vdd 0 trim_dac
+xslicer_ee2 sep2 sen2 tree_p2 tree_n2 0 seep2 seen2 vdd 0 slicer
+xtrim_eo2 0 0 0 0 0 0 0 0 ibteo2 treo_p2 treo_n2 vdd 0 trim_dac
+xslicer_eo2 sop2 son2 treo_p2 treo_n2 0 seop2 seon2 vdd 0 slicer
+cw_ctp2 outp2 0 20f
+cw_ctn2 outn2 0 20f
+cw_sep2 sep2 0 6f
+cw_sen2 sen2 0 6f
+cw_sop2 sop2 0 6f
+cw_son2 son2 0 6f
 
-xbias3 vdd ib3 ibe3 ibo3 vdd vdd vdd vdd vdd vdd vdd 0 bias
+xbias3 vdd ib3 ibse3 ibso3 ibte3 ibto3 ibtde3 ibtee3 ibtdo3 ibteo3 vdd 0 bias
 xctle3 inp3 inn3 outp3 outn3 vdd vdd 0 ib3 vdd 0 ctle
-xsume3 outp3 outn3 sep3 sen3 ibe3 vdd 0 summer
-xsumo3 outp3 outn3 sop3 son3 ibo3 vdd 0 summer
+xslice_e3 outp3 outn3 sep3 sen3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdep3 sden3
++ ibse3 ibte3 ibtde3 vdd 0 slice
+xslice_o3 outp3 outn3 sop3 son3 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sdop3 sdon3
++ ibso3 ibto3 ibtdo3 vdd 0 slice
+xtrim_ee3 0 0 0 0 0 0 0 0 ibtee3 tree_p3 tree_n3 vdd 0 trim_dac
+xslicer_ee3 sep3 sen3 tree_p3 tree_n3 0 seep3 seen3 vdd 0 slicer
+xtrim_eo3 0 0 0 0 0 0 0 0 ibteo3 treo_p3 treo_n3 vdd 0 trim_dac
+xslicer_eo3 sop3 son3 treo_p3 treo_n3 0 seop3 seon3 vdd 0 slicer
+cw_ctp3 outp3 0 20f
+cw_ctn3 outn3 0 20f
+cw_sep3 sep3 0 6f
+cw_sen3 sen3 0 6f
+cw_sop3 sop3 0 6f
+cw_son3 son3 0 6f
 
 * 100 ohm differential source, board coupling and pads
 vsp0 srcp0 0 dc 0 ac 0.5

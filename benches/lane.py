@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from lanelib import CODE_NAMES, Setup, cpu_seconds, trained_lane
+from lanelib import CODE_NAMES, Setup, cpu_seconds, require_drawn_slice, trained_lane
 
 BITS = 312
 FIGURES = ["errors", "bits", "own_bits", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit", "model_error_pct",
@@ -14,6 +14,7 @@ FIGURES = ["errors", "bits", "own_bits", "eye_height_mv", "eye_width_ui", "energ
 
 def main():
     setup = Setup.from_signoff()
+    require_drawn_slice(setup)
     folder = Path(os.environ["SIGNOFF_DIR"])
     result, _, trained = trained_lane(setup, folder, lambda trained: trained["codes"], BITS)
     codes = result["codes"]

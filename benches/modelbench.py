@@ -14,7 +14,7 @@ for entry in (str(ROOT), str(ROOT / "benches")):
     if entry not in sys.path:
         sys.path.insert(0, entry)
 
-from lanelib import Setup, std_cell  # noqa: E402
+from lanelib import Setup, parent_includes, std_cell  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.lane import model_eye  # noqa: E402,F401
 
@@ -106,10 +106,21 @@ def read_table(path, columns):
 
 # front end deck
 
+ZERO_TRIM = " ".join(["vss"] * 8)
+ZERO_CODES = " ".join(["vss"] * 6) + " " + ZERO_TRIM
+
+# wire estimates of the nets that leave slice, and of the error slicers, as in the lane
+WIRES = [
+    "cw_sep sep vss 6f", "cw_sen sen vss 6f", "cw_sdep sdep vss 3f", "cw_sden sden vss 3f",
+    "cw_sop sop vss 6f", "cw_son son vss 6f", "cw_sdop sdop vss 3f", "cw_sdon sdon vss 3f",
+    "cw_tree_p tree_p vss 5f", "cw_tree_n tree_n vss 5f", "cw_treo_p treo_p vss 5f", "cw_treo_n treo_n vss 5f",
+    "cw_seep seep vss 3f", "cw_seen seen vss 3f", "cw_seop seop vss 3f", "cw_seon seon vss 3f",
+]
+
 def front_end_deck(setup, folder):
     lines = [f"* grorx model fit, front end, {setup.corner}"]
     lines += setup.lines()
-    lines += [f".include {ROOT}/circuits/slice.spice", ""]
+    lines += parent_includes(setup, ["slice"]) + [""]
     lines += [
         "vsup vdd 0 {vdd}",
         "vground vss 0 0",
@@ -132,17 +143,14 @@ def front_end_deck(setup, folder):
         "cw_ctp ctp vss 20f",
         "cw_ctn ctn vss 20f",
         "",
-        "* both halves with their taps at code 0 and four slicers in precharge",
-        "* the trim dacs load only the slicers' trim gates, so a source at their common mode stands in",
-        "vtrim trim 0 {vdd-0.32}",
-        "xsum_e ctp ctn sep sen ib_sum_e vdd vss summer",
-        "xtap_e vss vdd vss vss vss vss vss vss sep sen ib_tap_e vdd vss tap_dac",
-        "xslicer_de sep sen trim trim clk sdep sden vdd vss slicer",
-        "xslicer_ee sep sen trim trim clk seep seen vdd vss slicer",
-        "xsum_o ctp ctn sop son ib_sum_o vdd vss summer",
-        "xtap_o vss vdd vss vss vss vss vss vss sop son ib_tap_o vdd vss tap_dac",
-        "xslicer_do sop son trim trim clk sdop sdon vdd vss slicer",
-        "xslicer_eo sop son trim trim clk seop seon vdd vss slicer",
+        "* both halves as in the lane, taps and trims at code 0, four slicers in precharge",
+        f"xslice_e ctp ctn sep sen vss vdd {ZERO_CODES} clk sdep sden ib_sum_e ib_tap_e ib_trim_de vdd vss slice",
+        f"xtrim_ee {ZERO_TRIM} ib_trim_ee tree_p tree_n vdd vss trim_dac",
+        "xslicer_ee sep sen tree_p tree_n clk seep seen vdd vss slicer",
+        f"xslice_o ctp ctn sop son vss vdd {ZERO_CODES} clk sdop sdon ib_sum_o ib_tap_o ib_trim_do vdd vss slice",
+        f"xtrim_eo {ZERO_TRIM} ib_trim_eo treo_p treo_n vdd vss trim_dac",
+        "xslicer_eo sop son treo_p treo_n clk seop seon vdd vss slicer",
+        *WIRES,
         "",
         ".control",
         "set wr_singlescale",
@@ -203,6 +211,7 @@ def codes_deck(setup, input_cm):
     """Summer, tap dac and slicers fed at the ctle output common mode, and the error slicer's trim dac."""
     lines = [f"* grorx model fit, tap and trim codes, {setup.corner}"]
     lines += setup.lines()
+    lines += parent_includes(setup, ["slice"])
     lines += [
         "",
         "vsup vdd 0 {vdd}",
@@ -226,12 +235,11 @@ def codes_deck(setup, input_cm):
         "vfbp fbp 0 0",
         "vfbn fbn 0 {vdd}",
         "",
-        "xsum inp inn sep sen ib_sum_e vdd vss summer",
-        "xtap fbp fbn te0 te1 te2 te3 te4 tes sep sen ib_tap_e vdd vss tap_dac",
+        f"xslice inp inn sep sen fbp fbn te0 te1 te2 te3 te4 tes {ZERO_TRIM} clk sdep sden ib_sum_e ib_tap_e",
+        "+ ib_trim_de vdd vss slice",
         "xtrim_ee ce0 ce1 ce2 ce3 ce4 ce5 ce6 ces ib_trim_ee tree_p tree_n vdd vss trim_dac",
         "xslicer_ee sep sen tree_p tree_n clk seep seen vdd vss slicer",
-        "vtrim trim 0 {vdd-0.32}",
-        "xslicer_de sep sen trim trim clk sdep sden vdd vss slicer",
+        *WIRES[:4], *WIRES[8:10], *WIRES[12:14],
         "",
         ".control",
         "set wr_singlescale",

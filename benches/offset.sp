@@ -62,6 +62,19 @@ xtrim_e ce0 ce1 ce2 ce3 ce4 ce5 ce6 ces ib_trim_ee trep tren vdd vss trim_dac
 xslicer_e sep sen trep tren ck_e oep oen vdd vss slicer
 xlatch_e oen oep qe qeb vdd vss sr_latch
 
+* wires that leave the slice, and the error slicer's, as in the lane
+* the error path's summer copy has no extraction, so its outputs also carry the tap dac's 3 ff
+cw_sdp sdp vss 6f
+cw_sdn sdn vss 6f
+cw_odp odp vss 3f
+cw_odn odn vss 3f
+cw_sep sep vss 9f
+cw_sen sen vss 9f
+cw_trep trep vss 5f
+cw_tren tren vss 5f
+cw_oep oep vss 3f
+cw_oen oen vss 3f
+
 * slicer latch and tap wires as in the lane
 cw_qd qd vss 15f
 cw_qdb qdb vss 15f
@@ -76,10 +89,6 @@ set num_threads=1
 * precharge with the kickback of a decision at the same input on its trim lines, as it does
 * while the sequencer votes. Every search is a bisection of a fixed number of steps.
 
-* The error slicer must reach the largest data level plus its own offset. The level is taken
-* as 250 mV at the summer input at every corner, the ff figure of finding D3 in the grorx
-* design review (Review of the first landed lane).
-let level = 0.25
 let tread = 2.5e-9
 let lo = vector(2)
 let hi = vector(2)
@@ -95,12 +104,9 @@ let raw = vector(2)
 let c1 = vector(2)
 let res1 = vector(2)
 let res0 = vector(2)
-let th_up = vector(2)
-let th_down = vector(2)
-let kind = vector(6)
-let steps = vector(6)
+let kind = vector(4)
+let steps = vector(4)
 let edge = 0
-let edge_range = 0
 let stage = 0
 let step = 0
 let vs = 0
@@ -114,8 +120,6 @@ let steps[0] = 9
 let steps[1] = 8
 let steps[2] = 6
 let steps[3] = 6
-let steps[4] = 8
-let steps[5] = 8
 
 let pw[0] = 1
 let b = 1
@@ -129,9 +133,9 @@ let vs = v(vdd)
 destroy all
 
 * stages: 0 raw threshold at code 0, 1 code search with the summer inputs equal, 2 and 3
-* residual at the first code that decides 1 and at the code below it, 4 and 5 thresholds at the
-* ends of the trim range (data slicer at 127 then -127, error slicer the other way round)
-while stage < 6
+* residual at the first code that decides 1 and at the code below it
+* The trim step and range are the trim bench's, which has no mismatch to search through.
+while stage < 4
 
   * brackets
   if stage = 0
@@ -153,22 +157,6 @@ while stage < 6
     let lo = vector(2) * 0
     let hi = vector(2) * 0 + 0.008
     let code = c1 - 1
-  end
-  if stage = 4
-    let lo[0] = -1
-    let hi[0] = -0.1
-    let lo[1] = 0.1
-    let hi[1] = 1
-    let code[0] = 127
-    let code[1] = -127
-  end
-  if stage = 5
-    let lo[0] = 0.1
-    let hi[0] = 1
-    let lo[1] = -1
-    let hi[1] = -0.1
-    let code[0] = -127
-    let code[1] = 127
   end
   let lo0 = lo
   let hi0 = hi
@@ -245,21 +233,13 @@ while stage < 6
   while s < 2
     if hi[s] = hi0[s]
       if stage < 2 | hi0[s] <> 0
-        if stage < 4
-          let edge = edge + 1
-        else
-          let edge_range = edge_range + 1
-        end
+        let edge = edge + 1
         echo search $&s of stage $&stage ended on its upper end
       end
     end
     if lo[s] = lo0[s]
       if stage < 2 | lo0[s] <> 0
-        if stage < 4
-          let edge = edge + 1
-        else
-          let edge_range = edge_range + 1
-        end
+        let edge = edge + 1
         echo search $&s of stage $&stage ended on its lower end
       end
     end
@@ -279,39 +259,12 @@ while stage < 6
   if stage = 3
     let res0 = (lo + hi) / 2
   end
-  if stage = 4
-    let th_up[0] = (lo[0] + hi[0]) / 2
-    let th_down[1] = (lo[1] + hi[1]) / 2
-  end
-  if stage = 5
-    let th_down[0] = (lo[0] + hi[0]) / 2
-    let th_up[1] = (lo[1] + hi[1]) / 2
-  end
   let stage = stage + 1
 end
 
 * figures
-* th_up is the threshold at code 127 and th_down at -127, and the trim range each way is
-* counted from the raw threshold. The walk can stop on either code next to the flip, so the
-* residual of a slicer is the larger of the two.
-let up = raw - th_up
-let down = th_down - raw
-let reach_e = up[1]
-if down[1] < reach_e
-  let reach_e = down[1]
-end
-let range_mv = 1000 * reach_e
-if up[0] < reach_e
-  let range_mv = 1000 * up[0]
-end
-if 1000 * down[0] < range_mv
-  let range_mv = 1000 * down[0]
-end
-let span = (th_down - th_up) / 254
-let step_mv = 1000 * span[0]
-if span[1] > span[0]
-  let step_mv = 1000 * span[1]
-end
+* The walk can stop on either code next to the flip, so the residual of a slicer is the larger
+* of the two.
 let raw_mv = 1000 * abs(raw[0])
 if abs(raw[1]) > abs(raw[0])
   let raw_mv = 1000 * abs(raw[1])
@@ -327,7 +280,6 @@ let trimmed_mv = 1000 * worst[0]
 if worst[1] > worst[0]
   let trimmed_mv = 1000 * worst[1]
 end
-let range_margin_mv = 1000 * (reach_e - abs(raw[1]) - level)
 
 let raw_d = 1000 * raw[0]
 let raw_e = 1000 * raw[1]
@@ -337,27 +289,14 @@ let res_d1 = 1000 * res1[0]
 let res_d0 = 1000 * res0[0]
 let res_e1 = 1000 * res1[1]
 let res_e0 = 1000 * res0[1]
-let up_d = 1000 * up[0]
-let down_d = 1000 * down[0]
-let up_e = 1000 * up[1]
-let down_e = 1000 * down[1]
 echo raw threshold $&raw_d mV (data) $&raw_e mV (error)
 echo first code deciding 1 at zero input $&code_d (data) $&code_e (error)
 echo residual at that code and the one below $&res_d1 $&res_d0 mV (data) $&res_e1 $&res_e0 mV (error)
-echo trim reach down and up $&up_d $&down_d mV (data) $&up_e $&down_e mV (error)
 
-* a figure is printed only when every search that it needs found its threshold inside its
-* window; the offsets need stages 0 to 3, the range figures also 4 and 5
+* a figure is printed only when every search found its threshold inside its window
 if edge = 0
   echo "raw_mv = $&raw_mv"
   echo "trimmed_mv = $&trimmed_mv"
-  if edge_range = 0
-    echo "step_mv = $&step_mv"
-    echo "range_mv = $&range_mv"
-    echo "range_margin_mv = $&range_margin_mv"
-  else
-    echo $&edge_range range searches ended on a window end and no range figure is printed
-  end
 else
   echo $&edge offset searches ended on a window end and no figure is printed
 end

@@ -1,4 +1,11 @@
-tap-1 loop from the ck_o edge to the even summer output
+tap-1 loop from the ck_o edge to the even summer output, on two slice cells
+.include $ROOT/circuits/slice.spice
+.include $ROOT/circuits/divider.spice
+
+* The operating point leaves the clock buffer and the latches at metastable points. From some
+* of them the trapezoidal rule stalled on 70 fs steps for tens of minutes at -40 C, so the run
+* integrates with gear.
+.option method=gear
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -16,30 +23,66 @@ cclock_n clock_n ckn 100n
 xclk ckp ckn ck_e ck_o vdd vss clkbuf
 
 * summer inputs
-* the odd input turns positive while ck_o is low, so the ck_o edge after 3.5 ns flips the odd decision
+* Each half has its own source at the ctle output common mode behind resistors like the ctle
+* loads. The odd input turns positive while ck_o is low, so the ck_o edge after 3.5 ns flips
+* the odd decision.
 .param vid=0.02
 vcm cm 0 {vdd-0.3}
-vodd_p inp_o cm pwl(0 {-vid/2} 3.35n {-vid/2} 3.41n {vid/2})
-vodd_n inn_o cm pwl(0 {vid/2} 3.35n {vid/2} 3.41n {-vid/2})
+vodd_p src_op cm pwl(0 {-vid/2} 3.35n {-vid/2} 3.41n {vid/2})
+vodd_n src_on cm pwl(0 {vid/2} 3.35n {vid/2} 3.41n {-vid/2})
+xrop src_op inp_o vss sky130_fd_pr__res_high_po_5p73 l=2.5
+xron src_on inn_o vss sky130_fd_pr__res_high_po_5p73 l=2.5
+xrep cm inp_e vss sky130_fd_pr__res_high_po_5p73 l=2.5
+xren cm inn_e vss sky130_fd_pr__res_high_po_5p73 l=2.5
+cw_inp_o inp_o vss 20f
+cw_inn_o inn_o vss 20f
+cw_inp_e inp_e vss 20f
+cw_inn_e inn_e vss 20f
 
-* trim inputs at the summer output common mode
-vtrim trim 0 {vdd-0.32}
+* even half, full tap with sgn = 0, fed back from the odd data decision
+xslice_e inp_e inn_e sep sen qdo qdob vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vss vss ck_e sdep sden
++ ib_sum_e ib_tap_e ib_trim_de vdd vss slice
+xtrim_ee vss vss vss vss vss vss vss vss ib_trim_ee tree_p tree_n vdd vss trim_dac
+xslicer_ee sep sen tree_p tree_n ck_e seep seen vdd vss slicer
+xlatch_de sden sdep qde qdeb vdd vss sr_latch
+xlatch_ee seen seep qee qeeb vdd vss sr_latch
 
-* odd half, tap at code 0
-xsum_o inp_o inn_o sop son ib_sum_o vdd vss summer
-xtap_o vdd vss vss vss vss vss vss vss sop son ib_tap_o vdd vss tap_dac
-xslicer_do sop son trim trim ck_o sdop sdon vdd vss slicer
-xslicer_eo sop son trim trim ck_o seop seon vdd vss slicer
+* odd half, tap at code 0, fed back from the even data decision
+xslice_o inp_o inn_o sop son qde qdeb vss vss vss vss vss vss vss vss vss vss vss vss vss vss ck_o sdop sdon
++ ib_sum_o ib_tap_o ib_trim_do vdd vss slice
+xtrim_eo vss vss vss vss vss vss vss vss ib_trim_eo treo_p treo_n vdd vss trim_dac
+xslicer_eo sop son treo_p treo_n ck_o seop seon vdd vss slicer
 xlatch_do sdon sdop qdo qdob vdd vss sr_latch
+xlatch_eo seon seop qeo qeob vdd vss sr_latch
+
+* odd retiming on ck_e
 xretime_do qdo ck_e rdo rdob vdd vss dff
+xretime_eo qeo ck_e reo reob vdd vss dff
+
+* divider, the rest of the ck_o load
+xdiv ck_o ck400 ck400b ck200 ck200b vdd vss divider
+
+* wires as in the lane
 cw_qdo qdo vss 15f
 cw_qdob qdob vss 15f
-
-* even half, full tap with sgn = 0
-xsum_e cm cm sep sen ib_sum_e vdd vss summer
-xtap_e qdo qdob vdd vdd vdd vdd vdd vss sep sen ib_tap_e vdd vss tap_dac
-xslicer_de sep sen trim trim ck_e sdep sden vdd vss slicer
-xslicer_ee sep sen trim trim ck_e seep seen vdd vss slicer
+cw_qde qde vss 15f
+cw_qdeb qdeb vss 15f
+cw_sep sep vss 6f
+cw_sen sen vss 6f
+cw_sop sop vss 6f
+cw_son son vss 6f
+cw_sdep sdep vss 3f
+cw_sden sden vss 3f
+cw_sdop sdop vss 3f
+cw_sdon sdon vss 3f
+cw_tree_p tree_p vss 5f
+cw_tree_n tree_n vss 5f
+cw_treo_p treo_p vss 5f
+cw_treo_n treo_n vss 5f
+cw_seep seep vss 3f
+cw_seen seen vss 3f
+cw_seop seop vss 3f
+cw_seon seon vss 3f
 
 .control
 set num_threads=1
@@ -51,15 +94,16 @@ let vid_set = 0.02/gain
 set vid_first = $&vid_set
 alterparam vid = $&vid_set
 reset
-tran 1p 5.2n
 
-* slicer kickback moves the mean input in the transient, so the input is scaled once more
+* Slicer kickback moves the mean input in the transient, so the input is scaled once more.
+* This run stops once the mean is known.
+tran 2p 3.8n
 let sin = v(sop)-v(son)
 meas tran sin_first avg sin from=3.55n to=3.75n
 let vid_set = $vid_first*0.02/sin_first
 alterparam vid = $&vid_set
 reset
-tran 1p 5.2n
+tran 2p 5.2n
 
 * loop delay
 meas tran t_ck when v(ck_o)=v(half) rise=1 td=3.5n
@@ -74,8 +118,30 @@ meas tran t_90 when sum_e=$&v_90 fall=1 td=$&t_ck
 let tap_loop_ps = (t_90 - t_ck)*1e12
 let slicer_in = sin_avg*1000
 let tap_step = (v_start - v_end)*1000
+
+* clock edges around the loop
+* ck_o is timed over the period that ends at the loop edge, because the next ck_o edge falls
+* past the end of the run at ss
+let t_from = t_ck - 1.5n
+meas tran t_o1 when v(ck_o)=v(half) rise=1 td=$&t_from
+meas tran t_o1_fall when v(ck_o)=v(half) fall=1 td=$&t_o1
+meas tran t_e1 when v(ck_e)=v(half) rise=1 td=$&t_o1
+meas tran t_e1_fall when v(ck_e)=v(half) fall=1 td=$&t_e1
+meas tran t_e2 when v(ck_e)=v(half) rise=1 td=$&t_ck
+let period = t_e2 - t_e1
+let ck_window_ps = (t_e2 - t_ck)*1e12
+let tap_slack_ps = ck_window_ps - tap_loop_ps
+let duty_e_pct = 100*(t_e1_fall - t_e1)/period
+let duty_o_pct = 100*(t_o1_fall - t_o1)/(t_ck - t_o1)
+let skew_ps = (t_ck - t_e1 - period/2)*1e12
+
 echo "slicer_in_mv = $&slicer_in"
 echo "tap_step_mv = $&tap_step"
 echo "tap_loop_ps = $&tap_loop_ps"
+echo "ck_window_ps = $&ck_window_ps"
+echo "tap_slack_ps = $&tap_slack_ps"
+echo "duty_e_pct = $&duty_e_pct"
+echo "duty_o_pct = $&duty_o_pct"
+echo "skew_ps = $&skew_ps"
 .endc
 .end

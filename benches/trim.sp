@@ -62,6 +62,19 @@ xtrim_e ce0 ce1 ce2 ce3 ce4 ce5 ce6 ces ib_trim_ee trep tren vdd vss trim_dac
 xslicer_e sep sen trep tren ck_e oep oen vdd vss slicer
 xlatch_e oen oep qe qeb vdd vss sr_latch
 
+* wires that leave the slice, and the error slicer's, as in the lane
+* the error path's summer copy has no extraction, so its outputs also carry the tap dac's 3 ff
+cw_sdp sdp vss 6f
+cw_sdn sdn vss 6f
+cw_odp odp vss 3f
+cw_odn odn vss 3f
+cw_sep sep vss 9f
+cw_sen sen vss 9f
+cw_trep trep vss 5f
+cw_tren tren vss 5f
+cw_oep oep vss 3f
+cw_oen oen vss 3f
+
 * latch output wires as in the lane
 cw_qd qd vss 15f
 cw_qdb qdb vss 15f

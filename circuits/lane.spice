@@ -43,4 +43,25 @@ cw_qde qde vss 15f
 cw_qdeb qdeb vss 15f
 cw_ctp ctp vss 20f
 cw_ctn ctn vss 20f
+
+* wires that leave slice, whose inside comes from its extraction
+cw_sep sep vss 6f
+cw_sen sen vss 6f
+cw_sop sop vss 6f
+cw_son son vss 6f
+cw_sdep sdep vss 3f
+cw_sden sden vss 3f
+cw_sdop sdop vss 3f
+cw_sdon sdon vss 3f
+
+* error slicers and their trim dacs
+* the trim dacs' sig and dump nodes carry only static currents, so they get no estimate
+cw_tree_p tree_p vss 5f
+cw_tree_n tree_n vss 5f
+cw_treo_p treo_p vss 5f
+cw_treo_n treo_n vss 5f
+cw_seep seep vss 3f
+cw_seen seen vss 3f
+cw_seop seop vss 3f
+cw_seon seon vss 3f
 .ends lane

@@ -62,7 +62,4 @@ xb2pn outp bp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * matches xb2np
 xb2pp outp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire loads
-cw_outn outn vss 3f
-cw_outp outp vss 3f
 .ends slicer

@@ -26,8 +26,4 @@ xmtp sp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.5
 * matches xmtp
 xmtn sn ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-cw_sum_outp outp vss 6f
-cw_sum_outn outn vss 6f
-cw_sum_src sp vss 2f
 .ends summer

@@ -88,8 +88,4 @@ xins sgnb sgn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * twice the nmos for equal edges
 xips sgnb sgn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* wire loads
-cw_tap_sig nsig vss 3f
-cw_tap_outp outp vss 3f
-cw_tap_outn outn vss 3f
 .ends tap_dac

@@ -86,9 +86,4 @@ xd6 dump c6b n6 vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58
 xi6n c6b c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 xi6p c6b c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static input, minimum
 
-* wire loads
-cw_trp trp vss 5f
-cw_trn trn vss 5f
-cw_trim_sig sig vss 3f
-cw_trim_dump dump vss 3f
 .ends trim_dac

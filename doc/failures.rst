@@ -178,6 +178,43 @@ Lane wake set by the trim DAC
    0.5/4 µm halve the gate area, and the wake at ss falls to 32 word clocks (``signoff sim ... model --corner
    ss``, schematic), with the trim step at 2.69, 3.42 and 2.44 mV at tt, ss and ff.
 
+Drawn slice
+-----------
+
+Ports shorted to the substrate
+   The first top-level run of ``layout/slice.tcl`` placed every port label and wire far from its pin, and
+   LVS found every port on the substrate's net. Magic's ``findlabel`` leaves the box where it was unless the
+   top cell is selected first, and it does not fail on a missing label. The script now selects the top cell,
+   sets the box to a sentinel before each search and stops when the sentinel is still there.
+
+Shapes drawn twice over a stale cell
+   Running a block script again in the same folder loaded the previous ``.mag`` and drew a second copy over
+   it, because ``save`` writes only the block's own cell. Each block script clears its cell after ``load``,
+   and ``make layout`` starts from an empty ``build/layout``.
+
+Resistors read as generic poly
+   A block run that checked DRC in Magic's full style before writing GDS lost the resistor marker layer, and
+   the kit resistors came back as ``res_generic_po``. The scripts write GDS before any DRC, which runs only
+   in signoff on the written file.
+
+Port label cut down by stacked vias
+   A via2 stacked on a via1 under the slicer's ``vss`` rail label shrank the label to 0.37 µm. The via was
+   moved off the label.
+
+Extracted cell four times slower to simulate
+   The extracted ``slice`` holds 521 transistors, because every finger of the unit arrays (147 trim units,
+   100 tap units, 40 summer tail fingers and their dummies) is a device, against about 90 instances with
+   ``m`` in the schematic. One offset sample took 214 CPU seconds at tt against 53 s on the schematic
+   (``signoff sim signoff/slice.toml offset --samples 2``, both with ngspice's default solver). KLU cut it to
+   90 s with the same figures, and the offset bench no longer searches the trim range, which the trim bench
+   measures at every corner without mismatch, so a sample runs 29 transients in place of 45. ``bypass=1``
+   was tried and rejected, because it moved the trimmed offset of the same sample from 2.9 to 4.7 mV.
+
+Generated demultiplexer deck out of step with its generator
+   Adding the slicer output wire loads to ``benches/demux_deck.py`` showed that the committed ``demux.sp``
+   had been mended by hand (the first word left out of the order check) and its generator had not. The
+   generator now writes the mended deck, and a test compares the committed deck with a fresh one.
+
 Lane bench
 ----------
 

@@ -154,7 +154,8 @@ def test_clock_starts_on_whole_periods_before_the_data():
 
 def test_lane_deck_pads_each_leg_to_ground_and_logic_supply(tmp_path, monkeypatch):
     monkeypatch.setattr(lanelib, "std_cell", lambda name: f".subckt {name} CLK D VGND VNB VPB VPWR Q\n.ends")
-    setup = lanelib.Setup("tt", 1.8, 27, header="header.spice", netlist="cells.spice")
+    netlist = str(CASES / "netlist_slice_extracted.spice")
+    setup = lanelib.Setup("tt", 1.8, 27, header="header.spice", netlist=netlist)
     deck = lanelib.lane_deck(setup, tmp_path, "lane", [1, 0] * 70, 1e-10, CODES, 100e-9, lanelib.LANE_SAVES)
     lines = deck.read_text().splitlines()
     pads = [line.split() for line in lines if line.startswith("xpad")]
@@ -303,3 +304,60 @@ def test_trained_lane_refuses_bad_codes(tmp_path, monkeypatch):
     fake_chain(monkeypatch, 0, 0)
     with pytest.raises(ValueError):
         lanelib.trained_lane(None, tmp_path, lambda trained: dict(trained["codes"], tap_even=40), 312)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_slice_extraction_is_recognised():
+    assert lanelib.slice_is_drawn((CASES / "netlist_slice_extracted.spice").read_text())
+
+
+def test_slice_schematic_is_refused():
+    assert not lanelib.slice_is_drawn((CASES / "netlist_slice_schematic.spice").read_text())
+
+
+def test_slice_without_wiring_capacitance_is_refused():
+    assert not lanelib.slice_is_drawn((CASES / "netlist_slice_no_wires.spice").read_text())
+
+
+def test_netlist_without_slice_is_refused():
+    text = (CASES / "netlist_slice_extracted.spice").read_text()
+    text = text.replace(".subckt slice", ".subckt other").replace(".ends slice", ".ends other")
+    assert not lanelib.slice_is_drawn(text)
+
+
+def test_lane_halves_are_read_from_the_lane():
+    assert lanelib.lane_halves(lanelib.LANE_NETLIST.read_text()) == {"xslice_e": "slice", "xslice_o": "slice"}
+    assert lanelib.lane_halves((CASES / "lane_half_schematic.spice").read_text()) == {
+        "xslice_e": "slice", "xslice_o": "slice_schematic"}
+
+
+def test_lane_refuses_a_schematic_half(tmp_path, monkeypatch):
+    netlist = CASES / "netlist_slice_extracted.spice"
+    setup = lanelib.Setup("tt", 1.8, 27, header=str(netlist), netlist=str(netlist))
+    lanelib.require_drawn_slice(setup)
+    monkeypatch.setattr(lanelib, "LANE_NETLIST", CASES / "lane_half_schematic.spice")
+    with pytest.raises(RuntimeError, match="both lane halves"):
+        lanelib.require_drawn_slice(setup)
+
+
+def test_lane_refuses_the_slice_schematic():
+    netlist = CASES / "netlist_slice_schematic.spice"
+    setup = lanelib.Setup("tt", 1.8, 27, header=str(netlist), netlist=str(netlist))
+    with pytest.raises(RuntimeError, match="extraction"):
+        lanelib.require_drawn_slice(setup)
+    with pytest.raises(RuntimeError, match="no netlist"):
+        lanelib.require_drawn_slice(lanelib.Setup.standalone("tt"))
+
+
+def test_deck_head_drops_the_slice_schematic_only_for_an_extraction(tmp_path):
+    drawn = CASES / "netlist_slice_extracted.spice"
+    setup = lanelib.Setup("tt", 1.8, 27, header=str(drawn), netlist=str(drawn))
+    lines = lanelib.deck_head(setup, "t", tmp_path, ["slice", "lane"])
+    assert not any(line.endswith("circuits/slice.spice") for line in lines)
+    assert any(line.endswith("circuits/lane.spice") for line in lines)
+    schematic = CASES / "netlist_slice_schematic.spice"
+    setup = lanelib.Setup("tt", 1.8, 27, header=str(schematic), netlist=str(schematic))
+    lines = lanelib.deck_head(setup, "t", tmp_path, ["slice", "lane"])
+    assert any(line.endswith("circuits/slice.spice") for line in lines)
