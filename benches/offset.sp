@@ -81,6 +81,10 @@ cw_qdb qdb vss 15f
 cw_qe qe vss 15f
 cw_qeb qeb vss 15f
 
+* At ff every operating point of the extracted cell failed both gmin stepping methods before source
+* stepping found it, which took three quarters of each run. Source stepping goes first.
+.options gminsteps=0
+
 .control
 set num_threads=1
 
@@ -115,11 +119,13 @@ let b = 0
 let mag = 0
 
 * stage kinds: 0 searches the summer input at a fixed code, 1 searches the code at zero input
+* The raw threshold is found to 2 mV and the residuals to 0.5 mV, which holds an extracted sample
+* at ff to about two minutes.
 let kind[1] = 1
-let steps[0] = 9
+let steps[0] = 7
 let steps[1] = 8
-let steps[2] = 6
-let steps[3] = 6
+let steps[2] = 4
+let steps[3] = 4
 
 let pw[0] = 1
 let b = 1

@@ -81,6 +81,10 @@ cw_qdb qdb vss 15f
 cw_qe qe vss 15f
 cw_qeb qeb vss 15f
 
+* At ff every operating point of the extracted cell failed both gmin stepping methods before source
+* stepping found it, so source stepping goes first, as in the offset deck.
+.options gminsteps=0
+
 .control
 set num_threads=1
 
