@@ -40,8 +40,19 @@ crossed: setup
 test: setup channel
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run at once on cores of their own: the lane's corners hold six cores for
+# most of the run, and the drawn cell's 60 offset samples fill two more.
+CORES_grorx ?= 6
+CORES_slice ?= 2
+
 check: test layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in grorx) cores=$(CORES_grorx);; slice) cores=$(CORES_slice);; *) cores=2;; esac; \
+	  signoff run -j $$cores $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 LANE_RUN ?= build/signoff/grorx/spec/lane/tt

@@ -14,6 +14,12 @@ rclock_n clock_n_src clock_n 50
 cclock_p clock_p ckp 100n
 cclock_n clock_n ckn 100n
 xclk ckp ckn ck_e ck_o vdd vss clkbuf
+* 1 kohm from each pad to a rail tilts the buffer input by about 90 mV against the 800 mV swing,
+* so that the operating point finds a definite clock. With the buffer chain at its threshold,
+* every operating point of the extracted cell at ff failed gmin stepping and took three quarters
+* of the run.
+rtilt_p ckp vdd 1k
+rtilt_n ckn vss 1k
 
 * summer inputs
 * each summer has its own differential source at the ctle output common mode, behind the
@@ -81,9 +87,7 @@ cw_qdb qdb vss 15f
 cw_qe qe vss 15f
 cw_qeb qeb vss 15f
 
-* At ff every operating point of the extracted cell failed both gmin stepping methods before source
-* stepping found it, which took three quarters of each run. Source stepping goes first.
-.options gminsteps=0
+.options klu
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ tap-1 loop from the ck_o edge to the even summer output, on two slice cells
 * of them the trapezoidal rule stalled on 70 fs steps for tens of minutes at -40 C, so the run
 * integrates with gear.
 .option method=gear
+.options klu
 
 * supplies and bias
 vdd vdd 0 {vdd}

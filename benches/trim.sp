@@ -14,6 +14,12 @@ rclock_n clock_n_src clock_n 50
 cclock_p clock_p ckp 100n
 cclock_n clock_n ckn 100n
 xclk ckp ckn ck_e ck_o vdd vss clkbuf
+* 1 kohm from each pad to a rail tilts the buffer input by about 90 mV against the 800 mV swing,
+* so that the operating point finds a definite clock. With the buffer chain at its threshold,
+* every operating point of the extracted cell at ff failed gmin stepping and took three quarters
+* of the run.
+rtilt_p ckp vdd 1k
+rtilt_n ckn vss 1k
 
 * summer inputs
 * each summer has its own differential source at the ctle output common mode, behind the
@@ -81,9 +87,7 @@ cw_qdb qdb vss 15f
 cw_qe qe vss 15f
 cw_qeb qeb vss 15f
 
-* At ff every operating point of the extracted cell failed both gmin stepping methods before source
-* stepping found it, so source stepping goes first, as in the offset deck.
-.options gminsteps=0
+.options klu
 
 .control
 set num_threads=1
@@ -211,18 +215,22 @@ while pair < ncode / 2
   let pair = pair + 1
 end
 
-* step_mv is the mean of the two steps either side of code 0, range_mv the smaller reach at
-* code 127; the msb carries and the full-span mean are echoed for the record
-let step_mv = 1000 * (th[3] - th[2]) / 2
-let up = 1000 * (th[0] - th[1])
+* The two slicers differ by their own code-0 thresholds (the drawn cell against the schematic),
+* so every figure refers a slicer's threshold to its own code 0: th[0] for the slice's slicer
+* (codes 0, 1, 63, -63, -127) and th[9] for the other (codes 127, -1, 64, -64, 0). step_mv is
+* the mean of the two steps next to code 0, range_mv the smaller reach at code 127 either way.
+* The msb carries and the full-span mean are echoed for the record. The carries take code 63 on
+* one slicer and 64 on the other, so a difference between the two DACs' steps shows in them.
+let step_mv = 1000 * ((th[0] - th[2]) + (th[3] - th[9])) / 2
+let up = 1000 * (th[9] - th[1])
 let down = 1000 * (th[8] - th[0])
 let range_mv = up
 if down < up
   let range_mv = down
 end
-let carry_pos = 1000 * (th[4] - th[5])
-let carry_neg = 1000 * (th[7] - th[6])
-let span = 1000 * (th[8] - th[1]) / 254
+let carry_pos = 1000 * ((th[4] - th[0]) - (th[5] - th[9]))
+let carry_neg = 1000 * ((th[7] - th[9]) - (th[6] - th[0]))
+let span = 1000 * ((th[8] - th[0]) - (th[1] - th[9])) / 254
 let zero_pair = 1000 * (th[9] - th[0])
 echo steps at the msb carries $&carry_pos and $&carry_neg mV, full-span mean $&span mV
 echo reach $&up mV down and $&down mV up, code 0 on the two slicers $&zero_pair mV apart

@@ -281,6 +281,32 @@ error-free word. The `lane` bench does the same and then runs the transistor lan
 found, replays its demultiplexer outputs through `rx_digital`, and fails if the checker and its own compare
 disagree. The committed `model/params_tt.json` is the fit at tt that the logic bench uses.
 
+## Drawn cell
+
+`slice` (the even summer, its tap-1 DAC, the data slicer and its trim DAC) is the lane's one drawn cell, and
+both halves of the lane simulate its extracted netlist. It is drawn in Magic by `layout/slice.tcl`, which
+sources one script for each block (`summer.tcl`, `tap_dac.tcl`, `slicer.tcl`, `trim_dac.tcl`), places
+them and wires them. Every device comes from Magic's sky130 generators, resistors and MIM capacitors
+included. `make layout` writes `build/layout/slice.gds`, and `signoff/slice.toml` holds it to zero DRC
+errors in Magic's full rules and the kit's KLayout deck, to an LVS match against `circuits/slice.spice`, and
+runs the `offset` bench on the extraction with the locked mismatch samples.
+
+| block | size (µm) | placement |
+|---|---|---|
+| `summer` | 20.5 × 26.8 | input pair ABBA (xm1 xm2 xm2 xm1, two 5 µm fingers a unit) with a tied dummy at each end, tails in a cross-quad, loads mirrored about the pair's axis |
+| `tap_dac` | 71.3 × 13.5 | 100 unit tails interleaved in four rows with dummies at the row ends, steering pairs under the output pins |
+| `slicer` | 8.5 × 18.5 | input and trim pairs in one diffusion, inp trp inn trn trn inn trp inp, with a dummy at each end, latch mirrored about the axis |
+| `trim_dac` | 107.6 × 40.8 | 147 units of 0.5/4 µm in an 11 × 7 array of two-finger slots, each bit's slots mirrored through the array centre, dummies at the corners and row ends, dump pair ABBA under the two MIM capacitors |
+
+The cell is 11,010 µm² with 1,124 fF of extracted wiring capacitance (`signoff run signoff/slice.toml`, pex).
+The summer outputs carry about 19 fF each, against the 9 fF that the schematic's wire estimates gave, which
+takes the tap-1 loop at ss from about 410 ps on the schematic to about 510 ps on the extraction. Wire loads of
+the nets that leave the cell, and of the error slicers, are capacitors in `circuits/lane.spice` and in the
+benches that build the same nets. A planted layout slip (`tests/faults/slice_lvs.patch`, one lane name wrong
+in the summer script) must fail the cell's LVS.
+
+![slice layout](doc/slice_layout.png)
+
 ## Running it
 
 Two commands do all the set-up on a fresh machine with the tools below:
@@ -296,17 +322,18 @@ corners), `make sweep` (the boost and tap sweep of the first lane, kept as a rec
 
 The project needs `signoff`, its sign-off tool, on the path. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`. It also
-needs ngspice, Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT` (sky130A) and Python 3 with `venv`. The
+needs ngspice, Icarus Verilog 13, Magic, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A) and Python 3 with `venv`. The
 Python packages, cocotb among them, come from `requirements.txt`.
 
-## Layout
+## Repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: leaves `bias`, `ctle`, `summer`, `tap_dac`, `slicer`, `trim_dac`, `sr_latch`, `clkbuf`, `dff`, and parents `slice`, `divider`, `demux4`, `lane` |
+| `layout/` | the Magic scripts of the drawn `slice` and the script that draws its picture |
 | `rtl/` | `rx_digital` in SystemVerilog, one module a file |
 | `model/` | the channel model and its ladder generator, the bit-level model and its parameters, the bench sources and the lane's measurements |
 | `benches/` | ngspice decks, the command benches (`lane`, `dfe`, `model`, `logic`), the model fit, training and replay, the crossed-corner run, the code sweep and the generated channel netlist |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the lane and of the drawn cell, the locked limits and the pending list |
 | `tests/` | unit tests, the logic bench's cases (`tests/logic/`), cases written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review, design failures and plots |
