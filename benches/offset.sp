@@ -123,13 +123,13 @@ let b = 0
 let mag = 0
 
 * stage kinds: 0 searches the summer input at a fixed code, 1 searches the code at zero input
-* The raw threshold is found to 2 mV and the residuals to 0.5 mV, which holds an extracted sample
-* at ff to about two minutes.
+* The raw threshold is found to 2 mV and the residuals to 0.5 mV. The residual windows are 16 mV
+* wide, because on the extracted cell one code near code 0 can move the threshold by over 10 mV.
 let kind[1] = 1
 let steps[0] = 7
 let steps[1] = 8
-let steps[2] = 4
-let steps[3] = 4
+let steps[2] = 5
+let steps[3] = 5
 
 let pw[0] = 1
 let b = 1
@@ -159,13 +159,13 @@ while stage < 4
     let vin = vector(2) * 0
   end
   if stage = 2
-    let lo = vector(2) * 0 - 0.008
+    let lo = vector(2) * 0 - 0.016
     let hi = vector(2) * 0
     let code = c1
   end
   if stage = 3
     let lo = vector(2) * 0
-    let hi = vector(2) * 0 + 0.008
+    let hi = vector(2) * 0 + 0.016
     let code = c1 - 1
   end
   let lo0 = lo

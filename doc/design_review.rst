@@ -102,9 +102,14 @@ Findings
      - The drawn ``slice`` is a parent and so in no signoff configuration, which leaves it without DRC, LVS or
        extraction, and the extracted rows could pass on the schematic.
      - serious
-     - ``slice`` gets its own configuration of kind analog once drawn, and the lane command extracts the
-       current layout and fails if either half still uses the schematic.
-     - Not built yet (``slice_layout`` on the pending list).
+     - ``slice`` has its own configuration of kind analog (``signoff/slice.toml``: DRC, LVS, extraction and
+       the ``offset`` bench on the extraction), and in ``signoff/grorx.toml`` it carries its layout key, so
+       every bench that holds it simulates the extraction. The lane bench fails unless signoff's netlist
+       defines ``slice`` flat, with extracted wiring capacitance and no leaf instances, and both halves of
+       ``circuits/lane.spice`` are ``slice`` instances.
+     - The lane bench at tt, ss and ff in the CI run, on the extraction. Unit tests in
+       ``tests/test_lanelib.py`` refuse a schematic ``slice``, one with no wiring capacitance, a missing one and a
+       lane with one half on another subcircuit.
    * - D1
      - The receiver pad sat between ``rxp`` and ``rxn`` in the lane deck, while the channel and the
        return-loss bench put 200 fF from each pad to ground.
@@ -172,7 +177,12 @@ Findings
      - One leaf file cannot be both drawn and schematic, because LVS refuses the wire loads.
      - minor
      - Wire loads of nets that cross the cell's edge move into ``lane.spice`` and the benches.
-     - Not built yet (``slice_layout`` on the pending list).
+     - The leaves inside ``slice`` carry no wire-load capacitor, and the cell's LVS matches (CI run). The
+       summer outputs, the data slicer outputs, and the error slicers' trim and output nets carry their
+       estimates in ``circuits/lane.spice``, ``benches/tap_loop.sp``, ``offset.sp``, ``trim.sp`` and the model
+       fit's decks. The ``ctle`` and ``input`` benches carry those of the CTLE and summer outputs, and the
+       generated ``demux.sp`` those of the slicer outputs. The error trim DACs' ``sig`` and ``dump`` nodes
+       carry static currents only and have no estimate.
 
 Checked and found sound in the first review: return loss with a 20 % termination spread, CTLE and summer
 headroom at ss, boost at ss under a constant-gm bias, the tap range, the 2.5 ns word interface, bias wake, the

@@ -207,8 +207,32 @@ Extracted cell four times slower to simulate
    ``m`` in the schematic. One offset sample took 214 CPU seconds at tt against 53 s on the schematic
    (``signoff sim signoff/slice.toml offset --samples 2``, both with ngspice's default solver). KLU cut it to
    90 s with the same figures, and the offset bench no longer searches the trim range, which the trim bench
-   measures at every corner without mismatch, so a sample runs 29 transients in place of 45. ``bypass=1``
-   was tried and rejected, because it moved the trimmed offset of the same sample from 2.9 to 4.7 mV.
+   measures at every corner without mismatch. ``bypass=1`` was tried and rejected, because it moved the
+   trimmed offset of the same sample from 2.9 to 4.7 mV.
+
+Offset samples at ff seven times dearer than at tt
+   At ff an extracted offset sample took about 7 CPU minutes. Every transient's operating point failed
+   dynamic and true gmin stepping before source stepping found it, about 16 of its 20 s. The clock buffer's
+   input sits at its own threshold through the coupling capacitors, so the whole buffer chain and the
+   slicers start from a metastable point. Skipping gmin stepping (``gminsteps=0``) was tried first and cut
+   the sample to 2.7 minutes, but in 6 of 60 samples of a clean-clone CI run source stepping failed too,
+   ngspice fell back to a transient operating point, and two samples then found no trim code inside their
+   search windows. The offset and trim decks now tilt each clock pad with 1 kΩ to a rail (about 90 mV
+   against the 800 mV swing), and the operating point converges by gmin stepping in about 1 s. With the
+   searches cut to 2 mV for the raw threshold and 0.5 mV for the residuals (23 transients), a sample takes
+   58 CPU seconds at tt and 107 at ff (``signoff sim signoff/slice.toml offset --samples 2``).
+
+KLU for every simulation broke the model fit
+   ``options = "klu"`` in both configurations failed every lane, DFE and model run of a clean-clone CI
+   run, because ngspice has no noise analysis with KLU and the front-end fit runs ``.noise``. The
+   demultiplexer bench also gave no figure in that run, for a reason that was not found. KLU is now set
+   only in the offset, trim and tap-loop decks.
+
+Trim step read across two different slicers
+   The trim deck measures the slice's slicer and the error slicer in one transient and took the step near
+   code 0 from code 1 on one and code −1 on the other. With the slice extracted, the two code-0 thresholds
+   lie 6.5 to 7.6 mV apart, and the step read 5.2 to 6.7 mV against the 2 to 4 mV row. Every figure now
+   refers each slicer's threshold to its own code 0, which gives 2.26 mV at ff.
 
 Generated demultiplexer deck out of step with its generator
    Adding the slicer output wire loads to ``benches/demux_deck.py`` showed that the committed ``demux.sp``
