@@ -45,16 +45,20 @@ Findings
      - serious
      - Seven magnitude bits and sign, step 2 to 4 mV and range at least 300 mV at the summer input at every
        corner. A threshold at the end of the range sets ``lvl_sat`` and is never kept as the largest.
-     - Rows ``trim_step`` and ``trim_range`` (2.47 to 3.42 mV, at least 357 mV, CI run). The ``offset`` bench prints the
-       range margin of every sample. The logic case ``level_saturates`` checks ``lvl_sat`` and that the
-       saturated code is not kept.
+     - Rows ``trim_step`` and ``trim_range`` on the drawn cell's trim DAC against the schematic one (CI run;
+       the step near code 0 is unsettled on the extraction, see the design failures). The ``offset`` bench no
+       longer searches the range, so the margin over the data level is the trim bench's range less a sample's
+       raw offset. The logic case ``level_saturates`` checks ``lvl_sat`` and that the saturated code is not
+       kept.
    * - R4
      - The tap-1 loop at ss has 20 to 45 ps of slack on the first budget.
      - serious
      - Summer pole at least 3.2 GHz at ss, the SR latch budgeted as two gates, the slicer at a 20 mV input:
        525 ps against 610 ps.
-     - Row ``tap_loop_ss`` (409 ps), with ``tap_loop_step_ss`` (347 mV) so that a loop whose decision
-       never flips cannot pass, and ``tap_loop_ss_cold`` (413 ps at −40 °C), CI run.
+     - Row ``tap_loop_ss`` on two extracted ``slice`` cells (510 ps against 409 ps on the schematic), with
+       ``tap_loop_step_ss`` (368 mV) so that a loop whose decision never flips cannot pass,
+       ``tap_loop_ss_cold`` (512 ps at −40 °C) and ``tap_loop_slack_ss`` (116 ps to the next ``ck_e`` edge),
+       CI run.
    * - R5
      - Offset trimmed at one boost code and the lane run at another leaves about 3 mV after trim.
      - serious
@@ -131,9 +135,9 @@ Findings
      - serious
      - Wider latch, input and trim pairs in the slicer, a 20/0.25 summer pair, and a trim DAC reaching 357 mV
        at ff.
-     - The ``offset`` bench, 20 samples at each of tt, ss and ff, prints raw and trimmed offset and the range
-       margin of each sample: raw sigma 9.2, 8.8 and 9.3 mV, trimmed worst 5.81 mV, least range margin
-       28 (ff) mV (CI run).
+     - The ``offset`` bench, 20 samples at each of tt, ss and ff, prints raw and trimmed offset of each
+       sample on the extracted cell, in both configurations (CI run). The range margin was 28 mV at ff on the
+       schematic, before the range search left the offset bench.
    * - D4
      - The trim bench clocked the slicer from an ideal pulse and fed it ideal 20 µA sources.
      - minor
@@ -158,7 +162,9 @@ Findings
        ignores duty cycle and skew.
      - serious
      - The loop bench on two ``slice`` instances, with the ``ck_o`` to ``ck_e`` interval measured in the same run.
-     - Not built yet (``slice_layout`` on the pending list).
+     - ``benches/tap_loop.sp`` builds both halves as in the lane on two ``slice`` cells, with the divider on
+       ``ck_o``. Rows ``tap_loop_slack_ss`` (the loop against the measured 627 ps window), ``clk_duty_e``,
+       ``clk_duty_o`` (49.6 to 50.5 %) and ``clk_skew`` (−1.8 to −1.4 ps) at tt, ss and ff, CI run.
    * - E3
      - A live or held far end during the trim leaves a silent wrong trim.
      - serious

@@ -219,8 +219,9 @@ Offset samples at ff seven times dearer than at tt
    ngspice fell back to a transient operating point, and two samples then found no trim code inside their
    search windows. The offset and trim decks now tilt each clock pad with 1 kΩ to a rail (about 90 mV
    against the 800 mV swing), and the operating point converges by gmin stepping in about 1 s. With the
-   searches cut to 2 mV for the raw threshold and 0.5 mV for the residuals (23 transients), a sample takes
-   58 CPU seconds at tt and 107 at ff (``signoff sim signoff/slice.toml offset --samples 2``).
+   searches cut to 2 mV for the raw threshold and 0.5 mV for the residuals (23 transients), a sample took
+   58 CPU seconds at tt and 107 at ff (``signoff sim signoff/slice.toml offset --samples 2``). The
+   residual windows were widened later (25 transients).
 
 KLU for every simulation broke the model fit
    ``options = "klu"`` in both configurations failed every lane, DFE and model run of a clean-clone CI
@@ -233,6 +234,18 @@ Trim step read across two different slicers
    code 0 from code 1 on one and code −1 on the other. With the slice extracted, the two code-0 thresholds
    lie 6.5 to 7.6 mV apart, and the step read 5.2 to 6.7 mV against the 2 to 4 mV row. Every figure now
    refers each slicer's threshold to its own code 0, which gives 2.26 mV at ff.
+
+Trim threshold near code 0 unsettled on the extracted cell (open)
+   On the extracted cell the threshold at the smallest trim codes depends on the run's history. In four
+   copies of the trim deck at tt that differed only in the clock tilt and in reading the second or third
+   decision, the step between code 0 and code 1 of the drawn slicer read 4.5 and 1.6 mV with and without
+   the tilt on the second decision, and 1.6 and 4.2 mV on the third, while the full-span mean stayed
+   between 3.2 and 3.4 mV. In the clean-clone CI run of commit bec5e7e, two of 60 offset samples at
+   ss moved their threshold by about 10.5 mV for one code next to code 0 and ended outside the 8 mV residual
+   windows. The cause was not isolated. The likeliest is the trim DAC's ``sig`` node, which carries 30 fF
+   in the drawn cell against the 3 fF estimate and, at codes ±1, only the one-unit bit current, so slicer
+   kickback coupled onto it recovers over nanoseconds. The residual windows are now 16 mV wide, so such a
+   sample gives a figure. A standing current in ``sig`` or a smaller node is the fix to try.
 
 Generated demultiplexer deck out of step with its generator
    Adding the slicer output wire loads to ``benches/demux_deck.py`` showed that the committed ``demux.sp``

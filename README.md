@@ -21,34 +21,37 @@ at each corner, and the transistor lane then runs on the codes that it found.
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/grorx.toml` as `.ci/run` calls it in a clean clone
-of commit 6f0974f with an empty HOME (`build/signoff/grorx/spec/table.md` holds the whole table). Transistor
-figures are from the schematic, because no block is drawn yet; the model's figures are marked. The lane's
-codes are the ones that `rx_digital` found on the bit-level model at the same corner, with the model fitted
-from block simulations of that run.
+Every figure below comes from one run, `.ci/run` in a clean clone of commit CICOMMIT with an empty HOME, which
+runs `signoff run` on `signoff/grorx.toml` and `signoff/slice.toml` side by side
+(`build/signoff/grorx/spec/table.md` and `build/signoff/slice/spec/table.md` hold the whole tables). Both
+halves of the lane, the tap loop, the offset, trim, CTLE and input benches and the model fit simulate the
+extracted netlist of `slice`, the drawn cell; the other blocks are schematics with estimated wire loads. The
+lane's codes are the ones that `rx_digital` found on the bit-level model at the same corner, with the model
+fitted from block simulations of that run.
 
 | row | limit | figure | source |
 |---|---|---|---|
-| `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors, 272 bits checked by the logic's PRBS7 checker (296 by the bench's own compare) | schematic |
-| `prbs_bits_tt` | ≥ 254 bits | 272 | schematic |
-| `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 272 bits at each of tt, ss and ff | schematic only, extraction pending (`slice_layout`) |
-| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | 533 mV | schematic only, extraction pending |
-| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | 0.90 UI | schematic only, extraction pending |
-| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.49 pJ/bit | schematic |
-| `model_agreement`, model eye against the lane | ≤ 20 % | 7.2, 5.9 and 13.1 % at tt, ss and ff | model against schematic |
-| `ctle_boost_ss` | ≥ 7 dB | 10.22 dB | schematic |
-| `return_loss` | ≥ 12 dB | 19.9 dB, least of 25.8, 19.9 and 20.8 dB at tt, ss and ff | schematic |
-| `offset_trimmed` (stretch ≤ 6 mV) | ≤ 10 mV | 5.81 mV, worst of 60 samples (20 at each of tt, ss and ff), both slicers | schematic |
-| `offset_raw` (recorded) | none | sigma 9.2, 8.8 and 9.3 mV at tt, ss and ff over both slicers of 20 samples, worst 20.8 mV | schematic |
-| `wake`, word clocks from leaving idle to error-free words | ≤ 64 | 28, 32 and 26 at tt, ss and ff | model, bias wake of 111, 131 and 97 ns from a transistor step of `bias.en` |
+| `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors, 272 bits checked by the logic's PRBS7 checker (296 by the bench's own compare) | extracted `slice` |
+| `prbs_bits_tt` | ≥ 254 bits | 272 | extracted `slice` |
+| `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 272 bits at each of tt, ss and ff | extracted `slice` |
+| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | EYEH mV | extracted `slice` |
+| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | EYEW UI | extracted `slice` |
+| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | ENERGY pJ/bit | extracted `slice` |
+| `model_agreement`, model eye against the lane | ≤ 20 % | AGREE % at tt, ss and ff | model against extracted `slice` |
+| `ctle_boost_ss` | ≥ 7 dB | BOOST dB | CTLE schematic, loaded by extracted `slice` |
+| `return_loss` | ≥ 12 dB | RL dB | CTLE schematic, loaded by extracted `slice` |
+| `offset_trimmed` (stretch ≤ 6 mV) | ≤ 10 mV | OFFT | extracted `slice` and schematic error slicer |
+| `offset_raw` (recorded) | none | OFFR | extracted `slice` and schematic error slicer |
+| `offset_trimmed_drawn` (`signoff/slice.toml`) | ≤ 10 mV | OFFD | extracted `slice` |
+| `wake`, word clocks from leaving idle to error-free words | ≤ 64 | WAKE at tt, ss and ff | model, bias wake from a transistor step of `bias.en` |
 | `logic_failures`, `logic_cases`, `logic_unknown_outputs` | 0, ≥ 6, 0 | 0 failures in 11 cases, 0 unknown output bits | Icarus, model at tt |
+| `slice` DRC, LVS | 0 errors, match | no violation in Magic's full rules or the kit's KLayout deck, 114 devices and 28 ports match | drawn `slice` |
 | `flow_*` | | not measured | pending: the flow script is not built |
 
 A 272-bit run proves no low error rate, and ngspice's devices make no noise in a transient. The model states
-its noise (1.04, 1.15 and 0.95 mV rms referred to the summer input at tt, ss and ff, from a `.noise` run of the
-front end and 0.8 mV rms of slicer noise) and no jitter. The lane's eye at tt, ss and ff is 449, 533 and 378 mV and the
-model's 482, 565 and 428 mV. The energy is 8.49, 7.81 and 9.09 pJ/bit at tt, ss and ff. The sixteen capture flops of the
-logic sit on their own supply in the lane deck, so the energy counts the lane alone, clock buffers included.
+its noise (about 0.8 mV rms of slicer noise and the front end's own from a `.noise` run, referred to the summer
+input) and no jitter. LANEEYES The sixteen capture flops of the logic sit on their own supply in the lane deck,
+so the energy counts the lane alone, clock buffers included.
 
 ![eye at tt](doc/eye_tt.png)
 
@@ -56,21 +59,24 @@ The plan's own budgets are rows of `signoff/grorx.toml` beside the specification
 
 | row | limit | figure | source |
 |---|---|---|---|
-| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 409 ps | schematic |
-| `tap_loop_step_ss`, full tap step in that run | ≥ 150 mV | 347 mV | schematic |
-| `tap_loop_ss_cold`, tap-1 loop at ss and −40 °C | ≤ 560 ps | 413 ps | schematic |
-| `ctle_boost_ss_cold`, boost at ss and −40 °C | ≥ 7 dB | 10.01 dB | schematic |
-| `dfe_errors_ss`, `dfe_bits_ss`, lane at boost code 0 with its trained tap | 0, ≥ 254 | 0 errors in 272 bits | schematic |
-| `dfe_model_agreement_ss` | ≤ 20 % | 8.3 % | model against schematic |
-| `dfe_tap_error_ss`, trained tap against round(h1 / step) | ±3 steps | +2 (taps 12 and 12 against an ideal 10, from h1 of 55.5 mV and a 5.76 mV step) | schematic and model fit |
-| `trim_step`, trim step at the summer input | 2 to 4 mV | 2.47 to 3.42 mV over the corners | schematic |
-| `trim_range`, trim range each way at the summer input | ≥ 300 mV | 357 mV at ff, 404 at tt, 515 at ss | schematic |
-| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 432 ps at ss, 514 ps at ff | schematic |
+| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 510 ps (409 ps on the schematic) | two extracted `slice` cells |
+| `tap_loop_step_ss`, full tap step in that run | ≥ 150 mV | 368 mV | extracted |
+| `tap_loop_slack_ss`, `ck_o` to `ck_e` interval less the loop | ≥ 0 ps | 116 ps of a 627 ps interval | extracted |
+| `tap_loop_ss_cold`, tap-1 loop at ss and −40 °C | ≤ 560 ps | 512 ps | extracted |
+| `clk_duty_e`, `clk_duty_o`, clock duty cycle at the slicers | 47 to 53 % | 49.6 to 50.5 % at tt, ss and ff | clock buffer schematic, loaded by extracted `slice` |
+| `clk_skew`, `ck_o` against half a period after `ck_e` | ±15 ps | −1.8 to −1.4 ps | same |
+| `ctle_boost_ss_cold`, boost at ss and −40 °C | ≥ 7 dB | BOOSTCOLD dB | CTLE schematic |
+| `dfe_errors_ss`, `dfe_bits_ss`, lane at boost code 0 with its trained tap | 0, ≥ 254 | DFEBITS | extracted `slice` |
+| `dfe_model_agreement_ss` | ≤ 20 % | DFEAGREE % | model against extracted `slice` |
+| `dfe_tap_error_ss`, trained tap against round(h1 / step) | ±3 steps | DFETAP | extracted and model fit |
+| `trim_step`, trim step at the summer input | 2 to 4 mV | TRIMSTEP | drawn and schematic trim DACs |
+| `trim_range`, trim range each way at the summer input | ≥ 300 mV | TRIMRANGE | drawn and schematic trim DACs |
+| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | DEMUX | schematic |
 | `demux_order`, words out of order | 0 | 0 at ss and ff | schematic |
 
-The three faults of `signoff/grorx.toml` were each caught in the same run: a slipped CTLE boost decode fails
-`ctle_boost_ss`, a bias start-up device on the wrong node fails `wake` (the bias never restarts after idle),
-and a sign slip in the LMS update fails `logic_failures`.
+The four faults were each caught in the same run: a slipped CTLE boost decode fails `ctle_boost_ss`, a bias
+start-up device on the wrong node fails `wake` (the bias never restarts after idle), a sign slip in the LMS
+update fails `logic_failures`, and one wrong lane name in the summer's layout script fails the LVS of `slice`.
 
 ### Training at each corner
 
