@@ -5,8 +5,8 @@ The plan of the lane was reviewed before any circuit was designed. The reviewers
 plan only, worked concrete cases through it by hand, and reported the faults that they could show. The plan
 was then fixed. A second reading of the plan added the cases C1 to C3, and a reading of the first landed lane
 added D1 to D5 and E1 to E5. The table keeps each finding, its severity, the fix, and the test or run that now
-covers it. Figures are from the schematic unless marked, and "the CI run" is the clean-clone ``.ci/run`` named
-in the README's results.
+covers it. "The CI run" is the clean-clone ``.ci/run`` named in the README's results, and its transistor
+figures are on the extracted ``slice`` wherever a bench holds it.
 
 Findings
 --------
@@ -65,7 +65,8 @@ Findings
      - Trim at each of the four boost codes and keep four sets.
      - The model scales the CTLE's offset with its DC gain at each code. The logic case ``normal_training``
        adds slicer and CTLE offsets and checks each code's four trims against a bisection on the model and that
-       the kept code's own set is on the pins. ``offset_trimmed`` (5.81 mV worst of 60 samples, CI run).
+       the kept code's own set is on the pins. ``offset_trimmed`` is missed on the extracted cell (13.75 mV in
+       one of 60 samples, CI run, pending); it was 5.81 mV worst on the schematic.
    * - R6
      - The input short cannot null a live or held input, so the trim follows the data and ends without a flag.
      - serious
@@ -85,7 +86,7 @@ Findings
      - The power table summed to 18.75 pJ/bit, over the stretch row.
      - minor
      - Block budget of 27 mW (16.9 pJ/bit).
-     - ``energy_tt`` gives 8.49 pJ/bit at tt (CI run).
+     - ``energy_tt`` gives 8.58 pJ/bit at tt (CI run).
    * - C1
      - The time order of the eight bits of ``data[7:0]`` was never defined. The odd bit of each pair is the
        older one, and a logic that reads even first scrambles the word and trains the tap on the wrong bit.
@@ -127,8 +128,8 @@ Findings
      - serious
      - A DFE lane bench at ss with the lowest boost code and the tap that the logic trains there, and the
        summer's limiting in the model.
-     - Rows ``dfe_errors_ss``, ``dfe_bits_ss``, ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss`` (taps 12 and 12,
-       0 errors in 272 bits, 8.3 % model error, CI run).
+     - Rows ``dfe_errors_ss``, ``dfe_bits_ss``, ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss`` (taps 11 and 13,
+       0 errors in 272 bits, 6.4 % model error, CI run).
    * - D3
      - Raw slicer offset sigma near 13.5 mV at the summer input, and the ff trim range only 4 % over what the
        error slicer needs.
@@ -148,15 +149,16 @@ Findings
      - serious
      - The phase from a small deck without the divider and demultiplexers, 312 bits sent, the kit's ngspice
        settings in every deck folder, ``method=trap``, CPU seconds printed.
-     - The README's budget table from the CI run: the lane took 22.0, 20.7 and 28.7 minutes of wall time at tt, ss
-       and ff against a 75-minute time-out.
+     - The README's budget table from the CI run: the lane on the extracted cell took 21.3, 19.6 and 32.6
+       minutes of wall time at tt, ss and ff against a 75-minute time-out.
    * - E1
      - CI would not fit once the chain, the extraction and the flow land.
      - serious
      - Offset samples sharing every transient, the DFE lane as its own bench, the idle run as a make target,
        CI under 60 minutes.
-     - The CI run took 43 minutes. An offset sample took 3.2 minutes of wall time on average at ff in that run, and about 120 CPU seconds at ff in a quieter run, over the plan's 90 s
-       (``offset_cost`` and ``ci_time`` on the pending list). The idle run is not built (``idle``).
+     - The CI run took 64 minutes with the extracted cell, over the 60 allowed (``ci_time`` on the pending list). An
+       offset sample on the extraction took 2.2 minutes of wall time on average at ff, over the plan's 90 s
+       (``offset_cost``). The idle run is not built (``idle``).
    * - E2
      - The tap loop bench is built from leaves, so the drawn cell would never enter it, and its window
        ignores duty cycle and skew.
@@ -176,8 +178,8 @@ Findings
      - The DFE lane row could not fail, because the lane is error-free at boost 0 with taps 0 to 12.
      - serious
      - The DFE bench also prints its model error and the trained tap against round(h1 / step).
-     - ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss``: h1 of 55.5 mV and a step of 5.76 mV give
-       an ideal tap of 10, and the trained taps miss it by 2 steps (CI run). A planted LMS sign
+     - ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss``: h1 of 54.8 mV and a step of 5.72 mV give
+       an ideal tap of 10, and the trained taps miss it by up to 3 steps (CI run). A planted LMS sign
        slip ends the taps at −31 in the logic bench.
    * - E5
      - One leaf file cannot be both drawn and schematic, because LVS refuses the wire loads.

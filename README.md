@@ -21,7 +21,7 @@ at each corner, and the transistor lane then runs on the codes that it found.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` in a clean clone of commit CICOMMIT with an empty HOME, which
+Every figure below comes from one run, `.ci/run` in a clean clone of commit bbded27 with an empty HOME, which
 runs `signoff run` on `signoff/grorx.toml` and `signoff/slice.toml` side by side
 (`build/signoff/grorx/spec/table.md` and `build/signoff/slice/spec/table.md` hold the whole tables). Both
 halves of the lane, the tap loop, the offset, trim, CTLE and input benches and the model fit simulate the
@@ -34,23 +34,23 @@ fitted from block simulations of that run.
 | `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors, 272 bits checked by the logic's PRBS7 checker (296 by the bench's own compare) | extracted `slice` |
 | `prbs_bits_tt` | ≥ 254 bits | 272 | extracted `slice` |
 | `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 272 bits at each of tt, ss and ff | extracted `slice` |
-| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | EYEH mV | extracted `slice` |
-| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | EYEW UI | extracted `slice` |
-| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | ENERGY pJ/bit | extracted `slice` |
-| `model_agreement`, model eye against the lane | ≤ 20 % | AGREE % at tt, ss and ff | model against extracted `slice` |
-| `ctle_boost_ss` | ≥ 7 dB | BOOST dB | CTLE schematic, loaded by extracted `slice` |
-| `return_loss` | ≥ 12 dB | RL dB | CTLE schematic, loaded by extracted `slice` |
-| `offset_trimmed` (stretch ≤ 6 mV) | ≤ 10 mV | OFFT | extracted `slice` and schematic error slicer |
-| `offset_raw` (recorded) | none | OFFR | extracted `slice` and schematic error slicer |
-| `offset_trimmed_drawn` (`signoff/slice.toml`) | ≤ 10 mV | OFFD | extracted `slice` |
-| `wake`, word clocks from leaving idle to error-free words | ≤ 64 | WAKE at tt, ss and ff | model, bias wake from a transistor step of `bias.en` |
+| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | 535 mV | extracted `slice` |
+| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | 0.89 UI | extracted `slice` |
+| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.58 pJ/bit | extracted `slice` |
+| `model_agreement`, model eye against the lane | ≤ 20 % | 6.2, 2.4 and 10.2 % at tt, ss and ff | model against extracted `slice` |
+| `ctle_boost_ss` | ≥ 7 dB | 10.13 dB | CTLE schematic, loaded by extracted `slice` |
+| `return_loss` | ≥ 12 dB | 19.97 dB, least of 25.81, 19.97 and 20.79 dB at tt, ss and ff | CTLE schematic, loaded by extracted `slice` |
+| `offset_trimmed` (stretch ≤ 6 mV) | ≤ 10 mV | **missed**: 13.75 mV in sample 10 and 12.25 mV in sample 5 at ss; every other sample of the 60 at most 5.75 mV (pending, see below) | extracted `slice` and schematic error slicer |
+| `offset_raw` (recorded) | none | sigma 12.0, 12.2 and 12.7 mV for the drawn data slicer and 9.3, 9.1 and 8.7 mV for the schematic error slicer at tt, ss and ff, worst 49 mV | extracted `slice` and schematic error slicer |
+| `offset_trimmed_drawn` (`signoff/slice.toml`) | ≤ 10 mV | **missed**: the same 60 samples and figures as `offset_trimmed` | extracted `slice` |
+| `wake`, word clocks from leaving idle to error-free words | ≤ 64 | 28, 32 and 26 at tt, ss and ff | model, bias wake from a transistor step of `bias.en` |
 | `logic_failures`, `logic_cases`, `logic_unknown_outputs` | 0, ≥ 6, 0 | 0 failures in 11 cases, 0 unknown output bits | Icarus, model at tt |
 | `slice` DRC, LVS | 0 errors, match | no violation in Magic's full rules or the kit's KLayout deck, 114 devices and 28 ports match | drawn `slice` |
 | `flow_*` | | not measured | pending: the flow script is not built |
 
 A 272-bit run proves no low error rate, and ngspice's devices make no noise in a transient. The model states
 its noise (about 0.8 mV rms of slicer noise and the front end's own from a `.noise` run, referred to the summer
-input) and no jitter. LANEEYES The sixteen capture flops of the logic sit on their own supply in the lane deck,
+input) and no jitter. The lane's eye at tt, ss and ff is 450, 535 and 383 mV and the model's 478, 548 and 422 mV. The energy is 8.58, 7.93 and 9.21 pJ/bit. The sixteen capture flops of the logic sit on their own supply in the lane deck,
 so the energy counts the lane alone, clock buffers included.
 
 ![eye at tt](doc/eye_tt.png)
@@ -65,36 +65,51 @@ The plan's own budgets are rows of `signoff/grorx.toml` beside the specification
 | `tap_loop_ss_cold`, tap-1 loop at ss and −40 °C | ≤ 560 ps | 512 ps | extracted |
 | `clk_duty_e`, `clk_duty_o`, clock duty cycle at the slicers | 47 to 53 % | 49.6 to 50.5 % at tt, ss and ff | clock buffer schematic, loaded by extracted `slice` |
 | `clk_skew`, `ck_o` against half a period after `ck_e` | ±15 ps | −1.8 to −1.4 ps | same |
-| `ctle_boost_ss_cold`, boost at ss and −40 °C | ≥ 7 dB | BOOSTCOLD dB | CTLE schematic |
-| `dfe_errors_ss`, `dfe_bits_ss`, lane at boost code 0 with its trained tap | 0, ≥ 254 | DFEBITS | extracted `slice` |
-| `dfe_model_agreement_ss` | ≤ 20 % | DFEAGREE % | model against extracted `slice` |
-| `dfe_tap_error_ss`, trained tap against round(h1 / step) | ±3 steps | DFETAP | extracted and model fit |
-| `trim_step`, trim step at the summer input | 2 to 4 mV | TRIMSTEP | drawn and schematic trim DACs |
-| `trim_range`, trim range each way at the summer input | ≥ 300 mV | TRIMRANGE | drawn and schematic trim DACs |
-| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | DEMUX | schematic |
+| `ctle_boost_ss_cold`, boost at ss and −40 °C | ≥ 7 dB | 9.93 dB | CTLE schematic |
+| `dfe_errors_ss`, `dfe_bits_ss`, lane at boost code 0 with its trained tap | 0, ≥ 254 | 0 errors in 272 bits | extracted `slice` |
+| `dfe_model_agreement_ss` | ≤ 20 % | 6.4 % | model against extracted `slice` |
+| `dfe_tap_error_ss`, trained tap against round(h1 / step) | ±3 steps | +3 (taps 11 and 13 against an ideal 10, from h1 of 54.8 mV and a 5.72 mV step) | extracted and model fit |
+| `trim_step`, trim step at the summer input | 2 to 4 mV | **missed**: 4.21 mV at tt, 3.08 at ss, 2.26 at ff (pending, see below) | drawn and schematic trim DACs |
+| `trim_range`, trim range each way at the summer input | ≥ 300 mV | 428 mV at tt, 552 at ss, 349 at ff | drawn and schematic trim DACs |
+| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 432 ps at ss, 514 ps at ff | schematic |
 | `demux_order`, words out of order | 0 | 0 at ss and ff | schematic |
 
 The four faults were each caught in the same run: a slipped CTLE boost decode fails `ctle_boost_ss`, a bias
 start-up device on the wrong node fails `wake` (the bias never restarts after idle), a sign slip in the LMS
 update fails `logic_failures`, and one wrong lane name in the summer's layout script fails the LVS of `slice`.
 
+### Open on the drawn cell
+
+Two rows met on the schematic are missed on the extraction and stand on `signoff/pending`. In two of 60
+offset samples at ss, one trim code next to code 0 moves the drawn data slicer's threshold by 15 to 17 mV
+against a step of about 3 mV, so the trim walk can stop 12 to 14 mV off. The trim bench shows the same
+unsettled step near code 0 (4.21 mV at tt, where copies of the deck read 1.6 to 4.5 mV with small changes of
+the clock's start, while the mean step over the whole range stays 3.2 to 3.4 mV at tt). The cause was not
+isolated. The likeliest is the trim DAC's `sig` node, which carries 30 fF in the drawn cell and, at codes ±1,
+only one unit of current, so slicer kickback coupled onto it recovers over nanoseconds. The drawn data slicer
+also has a raw offset sigma of about 12 mV against the plan's 10 mV and the error slicer's 9 mV. Its code-0
+threshold sits 3 to 8 mV from the schematic slicer's (trim bench), a systematic offset from the wiring
+that the trim removes.
+
 ### Training at each corner
 
 The model bench prints, for each boost code, the median "1" level that the tap adaptation tracks, the inner
 level at which one "1" in sixteen falls below (the level that the logic compares) and the model's eye. Every
-corner keeps boost code 3. The median level varies little with boost (243 to 271 mV at tt), while the inner
+corner keeps boost code 3. The median level varies little with boost (240 to 265 mV at tt), while the inner
 level and the eye grow by about 40 % from code 0 to code 3, so the inner level separates the codes far
 better. The logic case `median_against_inner` covers a lane in which the median level favours code 0.
 
 | corner | boost code | median level (mV) | inner level (mV) | model eye (mV) |
 |---|---|---|---|---|
-| tt | 0, 1, 2, 3 | 250, 270, 243, 271 | 176, 215, 208, 250 | 301, 383, 388, 482 |
-| ss | 0, 1, 2, 3 | 281, 314, 292, 322 | 207, 262, 267, 291 | 360, 480, 511, 565 |
-| ff | 0, 1, 2, 3 | 247, 257, 222, 244 | 168, 197, 183, 222 | 283, 344, 333, 428 |
+| tt | 0, 1, 2, 3 | 246, 265, 240, 265 | 172, 211, 209, 250 | 295, 376, 390, 478 |
+| ss | 0, 1, 2, 3 | 282, 313, 287, 315 | 196, 261, 264, 286 | 340, 475, 505, 548 |
+| ff | 0, 1, 2, 3 | 246, 254, 218, 240 | 160, 192, 180, 219 | 269, 334, 328, 422 |
 
-Trained codes on the lane: boost 3 at every corner, taps (even, odd) of (0, −1), (−2, −1) and (0, −1) at tt, ss
-and ff, data trims 0 and 1, and error slicers at −82, −82 and −85 (trim minus threshold). At boost code 0 and
-ss the taps are 12 and 12. These figures are from the model bench of the CI run (model).
+Trained codes on the lane: boost 3 at every corner, taps (even, odd) of (−1, −1), (−1, −1) and (0, 0) at tt, ss
+and ff, data trims 0 and 1, and error slicers at −80, −80 and −84 (trim minus threshold). At boost code 0 and
+ss the taps are 11 and 13. These figures are from the model bench and the lane bench of the CI run (model
+fitted on the extracted cell). The model has no mismatch, so the trims that it trains do not carry the drawn
+slicer's systematic offset.
 
 ![training trace](doc/training_trace.png)
 
@@ -109,25 +124,26 @@ against the 2 mV floor (`crossed_trim_ff_rc_high` on the pending list).
 
 ### Benches and their cost
 
-CPU and wall time of each bench in the same full run, on 8 cores with every other bench beside it. Every
-bench finished within half its time-out.
+CPU and wall time of each bench in the same full run, with both configurations side by side on 8 cores (six
+for `signoff/grorx.toml`, two for `signoff/slice.toml`), on the extracted cell. Wall times are read from the
+run folders' files. Every bench finished within half its time-out.
 
 | bench | corners | samples | CPU minutes a run | wall minutes a run | time-out |
 |---|---|---|---|---|---|
-| `lane` | tt, ss, ff | 1 | 16.4, 15.5, 22.9 | 22.0, 20.7, 28.7 | 75 |
-| `dfe` | ss | 1 | 14.1 | 14.5 | 75 |
-| `model` | tt, ss, ff | 1 | 1.0, 1.0, 1.9 | 1.5, 1.3, 2.5 | 10 |
-| `logic` | none | 1 | 1.2 | 1.0 | 10 |
-| `offset` | tt, ss, ff | 20 each | not logged | 1.6, 1.1, 3.2 mean (2.4, 1.3, 5.9 most) | 30 |
-| `demux` | ss, ff | 1 | not logged | 6.1, 6.6 | 30 |
-| `trim` | tt, ss, ff | 1 | not logged | 2.2, 1.9, 4.0 | 30 |
-| `tap_loop` | ss, ss at −40 °C | 1 | not logged | 1.2, 1.0 | 30 |
-| `ctle`, `input` | ss (and ss at −40 °C), every corner | 1 | not logged | under 0.1 | 30 |
+| `lane` | tt, ss, ff | 1 | 21.2, 19.6, 32.5 | 21.3, 19.6, 32.6 | 75 |
+| `dfe` | ss | 1 | 19.1 | 19.1 | 75 |
+| `model` | tt, ss, ff | 1 | 3.8, 3.6, 10.0 | 3.9, 3.6, about 10 | 30 |
+| `logic` | none | 1 | 0.8 | 0.5 | 10 |
+| `offset` (each configuration) | tt, ss, ff | 20 each | not logged | 1.2, 0.9, 2.2 mean (1.6, 1.1, 2.9 most) | 30 |
+| `demux` | ss, ff | 1 | not logged | about 5 | 30 |
+| `trim` | tt, ss, ff | 1 | not logged | 4.0, 2.8, 2.5 | 30 |
+| `tap_loop` | tt, ss, ss at −40 °C, ff | 1 | not logged | 2.0, 2.1, 2.0, 3.3 | 30 |
+| `ctle`, `input` | ss (and ss at −40 °C), every corner | 1 | not logged | 1.3, 1.1; under 0.1 | 30 |
 
-The whole CI run took 43 minutes of wall time and 193 CPU minutes, against the plan's 30 minutes (`ci_time` on
-the pending list). The DFE bench and the block rows queue behind the 60 offset samples, because signoff starts
-the runs in the order of the rows. The command benches print their own CPU seconds. The decks' CPU time is not
-logged, so only their wall time is given. `make crossed` ran beside this CI run on two more cores.
+The whole CI run took 64 minutes of wall time, against the plan's 30 and the 60 that the drawn cell's work allows (`ci_time` on the pending list). The drawn cell's 60 offset samples end within about 45 minutes on two cores; the DFE bench starts only after the offset samples of `signoff/grorx.toml`, because signoff starts runs in the order of the rows, and the planted bias fault then runs the model bench again, about 10 minutes at ff. The command benches print their own CPU seconds. The decks' CPU time is not logged; each runs on
+one thread with a core of its own, and in `signoff sim` runs of the tap-loop deck its CPU time was within
+1 % of its wall time. An offset sample on the extraction took 58 CPU seconds at tt and 107 at ff with 23
+transients in such runs, and takes two more transients now.
 
 ## rx_digital
 
