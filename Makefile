@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup channel layout lane sweep test check plots clean crossed
+.PHONY: all setup channel layout lane sweep test check plots clean crossed longrun
 
 all: check
 
@@ -36,6 +36,18 @@ sweep: setup channel
 
 crossed: setup
 	$(PYTHON) benches/crossed.py --out tests/cases/crossed_corners.csv
+
+# every corner from a fresh model bench fit on the extracted slice, one corner at a time;
+# LONGRUN_FITS=build/signoff/grorx takes the fits of the last make check instead
+LONGRUN_FITS ?=
+
+longrun: setup channel layout
+	@fits="$(LONGRUN_FITS)"; \
+	if [ -z "$$fits" ]; then \
+	  fits=build/longrun/signoff; \
+	  signoff sim -j 1 signoff/grorx.toml model --corner tt,ss,ff --out $$fits || exit 1; \
+	fi; \
+	$(PYTHON) benches/longrun.py --fits $$fits --out tests/cases/longrun.csv --plot doc/bathtub.png
 
 test: setup channel
 	$(PYTHON) -m pytest -q tests

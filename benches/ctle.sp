@@ -157,7 +157,16 @@ let peak_ghz_code3 = real(frequency[top]) / 1e9
 let f3db_ghz_code3 = real(frequency[edge]) / 1e9
 
 echo "peak_db_code3 = $&peak_db_code3"
-echo "peak_ghz_code3 = $&peak_ghz_code3"
-echo "f3db_ghz_code3 = $&f3db_ghz_code3"
+
+* a peak or corner on the last point may lie beyond the sweep, so it is left out
+let last = length(curve3) - 1
+if top < last
+  echo "peak_ghz_code3 = $&peak_ghz_code3"
+end
+if edge < last
+  echo "f3db_ghz_code3 = $&f3db_ghz_code3"
+else
+  echo "no -3 dB corner within the sweep"
+end
 .endc
 .end

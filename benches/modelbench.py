@@ -117,8 +117,9 @@ WIRES = [
     "cw_seep seep vss 3f", "cw_seen seen vss 3f", "cw_seop seop vss 3f", "cw_seon seon vss 3f",
 ]
 
-def front_end_deck(setup, folder):
-    lines = [f"* grorx model fit, front end, {setup.corner}"]
+def front_end_netlist(setup, title):
+    """The front end as the lane loads it, at its natural input common mode, up to the first analysis."""
+    lines = [f"* grorx model fit, {title}, {setup.corner}"]
     lines += setup.lines()
     lines += parent_includes(setup, ["slice"]) + [""]
     lines += [
@@ -166,6 +167,11 @@ def front_end_deck(setup, folder):
         "echo \"ctle_cm = $&ctle_cm\"",
         "echo \"summer_cm = $&summer_cm\"",
     ]
+    return lines
+
+
+def front_end_deck(setup, folder):
+    lines = front_end_netlist(setup, "front end")
 
     # ac at each boost code
     for code in range(4):
@@ -180,18 +186,13 @@ def front_end_deck(setup, folder):
             f"wrdata ac_b{code}.txt vin iin vct vse",
         ]
 
-    # noise and summer transfer at code 0, which has the most dc gain
+    # noise at code 0, which has the most dc gain
     lines += [
         "alter vb0 dc = 0",
         "alter vb1 dc = 0",
         f"noise v(sep,sen) vdiff {NOISE_SWEEP}",
         "let noise_total = onoise_total",
         "echo \"noise = $&noise_total\"",
-        f"dc vdiff {-TRANSFER_SPAN:g} {TRANSFER_SPAN:g} {TRANSFER_STEP:g}",
-        "let vct = v(ctp)-v(ctn)",
-        "let vse = v(sep)-v(sen)",
-        "let vso = v(sop)-v(son)",
-        "wrdata transfer.txt vct vse vso",
     ]
 
     # input short
@@ -204,6 +205,27 @@ def front_end_deck(setup, folder):
         "alter vshort dc = 0",
     ]
     lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def transfer_deck(setup):
+    """Summer transfer at boost code 0, where the ctle reaches furthest.
+
+    It has a deck of its own so that it can run on KLU, which ngspice's noise analysis lacks. At ff and
+    -40 C nearly every sweep point falls back to gmin stepping, which a 10 Mohm shunt on every node
+    stops, so high-impedance ctle nodes at dc are the likely cause. KLU halves that cost.
+    """
+    lines = front_end_netlist(setup, "summer transfer")
+    control = lines.index(".control")
+    lines[control:control] = [".options klu"]
+    lines += [
+        f"dc vdiff {-TRANSFER_SPAN:g} {TRANSFER_SPAN:g} {TRANSFER_STEP:g}",
+        "let vct = v(ctp)-v(ctn)",
+        "let vse = v(sep)-v(sen)",
+        "let vso = v(sop)-v(son)",
+        "wrdata transfer.txt vct vse vso",
+        "quit", ".endc", ".end", "",
+    ]
     return "\n".join(lines)
 
 
@@ -340,7 +362,10 @@ def fit_front_end(setup, folder):
     short_ohm = 1 / added
 
     # summer transfer from the ctle output at code 0, where the ctle reaches furthest
-    transfer = read_table(folder / "transfer.txt", 4)
+    transfer_folder = folder / "transfer"
+    _, transfer_cpu = simulate(transfer_deck(setup), transfer_folder, "transfer")
+    result["cpu_s"] += transfer_cpu
+    transfer = read_table(transfer_folder / "transfer.txt", 4)
     x, y_even, y_odd = transfer[:, 1], transfer[:, 2], transfer[:, 3]
     order = np.argsort(x)
     x, y_even, y_odd = x[order], y_even[order], y_odd[order]

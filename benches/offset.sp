@@ -95,41 +95,49 @@ set num_threads=1
 * Each transient holds one code and one summer input for each slicer and has two clock edges.
 * Only the second decision is read, from the sr latch, so that the slicer decides after a full
 * precharge with the kickback of a decision at the same input on its trim lines, as it does
-* while the sequencer votes. Every search is a bisection of a fixed number of steps.
+* while the sequencer votes.
+
+* Each slicer runs its own four searches in turn, and every transient serves both slicers:
+* 0 finds the raw threshold at code 0 to 2 mV, 1 the first code deciding 1 at zero input,
+* 2 and 3 the residual at that code and at the code below it to 0.5 mV. A search works on
+* the grid of a plain bisection over its whole window, so it ends in the same bin whenever
+* the decision is monotone, but it bisects a likely part of the window first. Once the
+* threshold has left that part, the part is tested at its end and widened. Positions are
+* counted in grid steps (2 mV, codes, 0.5 mV).
 
 let tread = 2.5e-9
-let lo = vector(2)
-let hi = vector(2)
-let lo0 = vector(2)
-let hi0 = vector(2)
-let code = vector(2)
-let vin = vector(2)
-let dec = vector(2)
-let mid = vector(2)
+let maxruns = 60
+let stage = vector(2) * 0
+let lo = vector(2) * 0 - 64
+let hi = vector(2) * 0 + 64
+let window_lo = vector(2) * 0 - 16
+let window_hi = vector(2) * 0 + 16
+let point = vector(2) * 0
+let code = vector(2) * 0
+let vin = vector(2) * 0
+let dec = vector(2) * 0
+let dec0 = vector(2) * 0
+let rawlo = vector(2) * 0
+let rawhi = vector(2) * 0
+let raw = vector(2) * 0
+let c1 = vector(2) * 0
+let res1 = vector(2) * 0
+let res0 = vector(2) * 0
 let bits = vector(16)
 let pw = vector(8)
-let raw = vector(2)
-let c1 = vector(2)
-let res1 = vector(2)
-let res0 = vector(2)
-let kind = vector(4)
-let steps = vector(4)
+let runs = 0
 let edge = 0
-let stage = 0
-let step = 0
+let finished = 0
+let pick = 0
+let width = 0
+let low = 0
+let high = 0
+let first = 0
+let last = 0
 let vs = 0
 let s = 0
 let b = 0
 let mag = 0
-
-* stage kinds: 0 searches the summer input at a fixed code, 1 searches the code at zero input
-* The raw threshold is found to 2 mV and the residuals to 0.5 mV. The residual windows are 16 mV
-* wide, because on the extracted cell one code near code 0 can move the threshold by over 10 mV.
-let kind[1] = 1
-let steps[0] = 7
-let steps[1] = 8
-let steps[2] = 5
-let steps[3] = 5
 
 let pw[0] = 1
 let b = 1
@@ -142,135 +150,214 @@ op
 let vs = v(vdd)
 destroy all
 
-* stages: 0 raw threshold at code 0, 1 code search with the summer inputs equal, 2 and 3
-* residual at the first code that decides 1 and at the code below it
-* The trim step and range are the trim bench's, which has no mismatch to search through.
-while stage < 4
+while runs < maxruns
 
-  * brackets
-  if stage = 0
-    let lo = vector(2) * 0 - 0.128
-    let hi = vector(2) * 0 + 0.128
-    let code = vector(2) * 0
-  end
-  if stage = 1
-    let lo = vector(2) * 0 - 127
-    let hi = vector(2) * 0 + 127
-    let vin = vector(2) * 0
-  end
-  if stage = 2
-    let lo = vector(2) * 0 - 0.016
-    let hi = vector(2) * 0
-    let code = c1
-  end
-  if stage = 3
-    let lo = vector(2) * 0
-    let hi = vector(2) * 0 + 0.016
-    let code = c1 - 1
-  end
-  let lo0 = lo
-  let hi0 = hi
-
-  let step = 0
-  while step < steps[stage]
-    let mid = (lo + hi) / 2
-    if kind[stage] = 1
-      let mid = floor(mid)
-      let code = mid
-    else
-      let vin = mid
-    end
-
-    * code bits, sign last
-    let s = 0
-    while s < 2
-      let mag = abs(code[s])
-      let b = 0
-      while b < 7
-        let bits[8 * s + b] = vs * (floor(mag / pw[b]) - 2 * floor(mag / pw[b + 1]))
-        let b = b + 1
-      end
-      let bits[8 * s + 7] = 0
-      if code[s] < 0
-        let bits[8 * s + 7] = vs
-      end
-      let s = s + 1
-    end
-    alter vdp = vin[0] / 2
-    alter vdn = vin[0] / 2
-    alter vep = vin[1] / 2
-    alter ven = vin[1] / 2
-    alter vcd0 = bits[0]
-    alter vcd1 = bits[1]
-    alter vcd2 = bits[2]
-    alter vcd3 = bits[3]
-    alter vcd4 = bits[4]
-    alter vcd5 = bits[5]
-    alter vcd6 = bits[6]
-    alter vcd7 = bits[7]
-    alter vce0 = bits[8]
-    alter vce1 = bits[9]
-    alter vce2 = bits[10]
-    alter vce3 = bits[11]
-    alter vce4 = bits[12]
-    alter vce5 = bits[13]
-    alter vce6 = bits[14]
-    alter vce7 = bits[15]
-
-    tran 50p 2.51n
-    meas tran qdv find v(qd) at=$&tread
-    meas tran qev find v(qe) at=$&tread
-    let dec[0] = qdv > vs / 2
-    let dec[1] = qev > vs / 2
-    destroy all
-
-    * a decision of 1 puts the threshold below the test point
-    let s = 0
-    while s < 2
-      if dec[s] > 0.5
-        let hi[s] = mid[s]
-      else
-        let lo[s] = mid[s]
-      end
-      let s = s + 1
-    end
-    let step = step + 1
-  end
-
-  * A search that never left one end of its window has no threshold inside it. An end at zero
-  * in stages 2 and 3 is known from the code search and is not counted.
+  * next test of each slicer, moving on to its next search when one ends
   let s = 0
   while s < 2
-    if hi[s] = hi0[s]
-      if stage < 2 | hi0[s] <> 0
-        let edge = edge + 1
-        echo search $&s of stage $&stage ended on its upper end
+    let pick = 1
+    while pick > 0 & stage[s] < 4
+      let width = window_hi[s] - window_lo[s]
+      if hi[s] <= window_lo[s]
+        let window_hi[s] = window_lo[s]
+        let window_lo[s] = window_lo[s] - 2 * width
+      end
+      if lo[s] >= window_hi[s]
+        let window_lo[s] = window_hi[s]
+        let window_hi[s] = window_hi[s] + 2 * width
+      end
+      let low = lo[s]
+      if window_lo[s] > low
+        let low = window_lo[s]
+      end
+      let high = hi[s]
+      if window_hi[s] < high
+        let high = window_hi[s]
+      end
+
+      if high - low > 1
+        let point[s] = low + floor((high - low) / 2)
+        let pick = 0
+      else
+        if low > lo[s]
+          let point[s] = low
+          let pick = 0
+        else
+          if high < hi[s]
+            let point[s] = high
+            let pick = 0
+          end
+        end
+      end
+
+      * search ended: record it and set up the next one
+      if pick > 0
+        let finished = stage[s]
+        if finished = 0
+          let rawlo[s] = 2 * lo[s]
+          let rawhi[s] = 2 * hi[s]
+          let raw[s] = 0.001 * (rawlo[s] + rawhi[s]) / 2
+          if lo[s] = -64 | hi[s] = 64
+            let edge = edge + 1
+            echo search 0 of slicer $&s ended on a window end
+          end
+
+          * A step of 2 to 6 mV gives the likely codes. The step near code 0 of the drawn
+          * cell can be far larger, and the window then widens.
+          if dec0[s] > 0.5
+            let lo[s] = -127
+            let hi[s] = 0
+          else
+            let lo[s] = 0
+            let hi[s] = 127
+          end
+          let first = floor(rawlo[s] / 6) + 1
+          if rawlo[s] < 0
+            let first = floor(rawlo[s] / 2) + 1
+          end
+          let last = floor(rawhi[s] / 2) + 1
+          if rawhi[s] < 0
+            let last = floor(rawhi[s] / 6) + 1
+          end
+          let window_lo[s] = first - 1
+          let window_hi[s] = last
+        end
+        if finished = 1
+          let c1[s] = hi[s]
+          if lo[s] = -127 | hi[s] = 127
+            let edge = edge + 1
+            echo search 1 of slicer $&s ended on a window end
+          end
+          let lo[s] = -32
+          let hi[s] = 0
+          let window_lo[s] = -8
+          let window_hi[s] = 0
+
+          * At code 0 the raw search has already bracketed the residual to 2 mV.
+          if c1[s] = 0 & rawlo[s] >= -16
+            let lo[s] = 2 * rawlo[s]
+            let hi[s] = 2 * rawhi[s]
+            let window_lo[s] = lo[s]
+            let window_hi[s] = hi[s]
+          end
+        end
+        if finished = 2
+          let res1[s] = 0.0005 * (lo[s] + hi[s]) / 2
+          if lo[s] = -32
+            let edge = edge + 1
+            echo search 2 of slicer $&s ended on a window end
+          end
+          let lo[s] = 0
+          let hi[s] = 32
+          let window_lo[s] = 0
+          let window_hi[s] = 8
+          if c1[s] = 1 & rawhi[s] <= 16
+            let lo[s] = 2 * rawlo[s]
+            let hi[s] = 2 * rawhi[s]
+            let window_lo[s] = lo[s]
+            let window_hi[s] = hi[s]
+          end
+        end
+        if finished = 3
+          let res0[s] = 0.0005 * (lo[s] + hi[s]) / 2
+          if hi[s] = 32
+            let edge = edge + 1
+            echo search 3 of slicer $&s ended on a window end
+          end
+        end
+        let stage[s] = finished + 1
       end
     end
-    if lo[s] = lo0[s]
-      if stage < 2 | lo0[s] <> 0
-        let edge = edge + 1
-        echo search $&s of stage $&stage ended on its lower end
+
+    * test point as summer input and code
+    if stage[s] = 0
+      let code[s] = 0
+      let vin[s] = 0.002 * point[s]
+    end
+    if stage[s] = 1
+      let code[s] = point[s]
+      let vin[s] = 0
+    end
+    if stage[s] = 2
+      let code[s] = c1[s]
+      let vin[s] = 0.0005 * point[s]
+    end
+    if stage[s] = 3
+      let code[s] = c1[s] - 1
+      let vin[s] = 0.0005 * point[s]
+    end
+    let s = s + 1
+  end
+  if stage[0] = 4 & stage[1] = 4
+    break
+  end
+
+  * code bits, sign last
+  let s = 0
+  while s < 2
+    let mag = abs(code[s])
+    let b = 0
+    while b < 7
+      let bits[8 * s + b] = vs * (floor(mag / pw[b]) - 2 * floor(mag / pw[b + 1]))
+      let b = b + 1
+    end
+    let bits[8 * s + 7] = 0
+    if code[s] < 0
+      let bits[8 * s + 7] = vs
+    end
+    let s = s + 1
+  end
+  alter vdp = vin[0] / 2
+  alter vdn = vin[0] / 2
+  alter vep = vin[1] / 2
+  alter ven = vin[1] / 2
+  alter vcd0 = bits[0]
+  alter vcd1 = bits[1]
+  alter vcd2 = bits[2]
+  alter vcd3 = bits[3]
+  alter vcd4 = bits[4]
+  alter vcd5 = bits[5]
+  alter vcd6 = bits[6]
+  alter vcd7 = bits[7]
+  alter vce0 = bits[8]
+  alter vce1 = bits[9]
+  alter vce2 = bits[10]
+  alter vce3 = bits[11]
+  alter vce4 = bits[12]
+  alter vce5 = bits[13]
+  alter vce6 = bits[14]
+  alter vce7 = bits[15]
+
+  tran 50p 2.51n
+  meas tran qdv find v(qd) at=$&tread
+  meas tran qev find v(qe) at=$&tread
+  let dec[0] = qdv > vs / 2
+  let dec[1] = qev > vs / 2
+  destroy all
+  let runs = runs + 1
+
+  * a decision of 1 puts the threshold below the test point
+  let s = 0
+  while s < 2
+    if stage[s] < 4
+      if stage[s] = 0 & point[s] = 0
+        let dec0[s] = dec[s]
+      end
+      if dec[s] > 0.5
+        let hi[s] = point[s]
+      else
+        let lo[s] = point[s]
       end
     end
     let s = s + 1
   end
-
-  * results
-  if stage = 0
-    let raw = (lo + hi) / 2
-  end
-  if stage = 1
-    let c1 = hi
-  end
-  if stage = 2
-    let res1 = (lo + hi) / 2
-  end
-  if stage = 3
-    let res0 = (lo + hi) / 2
-  end
-  let stage = stage + 1
 end
+
+if stage[0] < 4 | stage[1] < 4
+  let edge = edge + 1
+  echo the searches did not end within $&maxruns transients
+end
+echo the searches took $&runs transients
 
 * figures
 * The walk can stop on either code next to the flip, so the residual of a slicer is the larger

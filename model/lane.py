@@ -427,3 +427,60 @@ def model_eye(params, codes, bits=4 * 127):
         "level_inner_mv": float(np.quantile(ones, 1 / 16)),
         "bits": len(levels) * 2,
     }
+
+
+# steady-state samples of both halves, for long runs
+
+def tap_settle(params):
+    """Share of a tap step that has reached the summer output by the next sampling instant."""
+    tau = 1 / (2 * math.pi * float(params["summer_pole_hz"]))
+    return 1 - math.exp(-max(UI - float(params["tap_delay_s"]), 0.0) / tau)
+
+
+def forward_wave(front, boost, count):
+    """Summer output before its tap over count bits of PRBS7 repeated in steady state, in mV at
+    EYE_OVERSAMPLE points a UI with bit k's sampling instant at index k * EYE_OVERSAMPLE, and the
+    sent levels (+1 or -1).
+
+    The coupling capacitors hold the mean launched level of the record, as in the word engine once
+    they have settled.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 127 or count % 127:
+        raise ModelError(f"the record needs whole PRBS7 periods, got {count!r} bits")
+    oversample = EYE_OVERSAMPLE
+    step = UI / oversample
+    wave, peak = front.pulse(boost, 0, oversample)
+    levels = 2 * np.array(sources.prbs7(count), dtype=float) - 1
+    impulses = np.zeros(count * oversample)
+    impulses[::oversample] = levels
+    ctle = _circular(impulses, wave, peak) * 1e3
+    transfer, _ = front.dc_transfer(0)
+    held = 2 * LAUNCH_PEAK * float(levels.mean())
+    ctle += (-1e3 * held * transfer + float(front.params["ctle_offset_mv"])) * front.dc_gain(boost)
+    summer = _circular(front.summer(ctle), pole_kernel(front.pole_hz, step), 0)
+    return summer, levels
+
+
+def half_taps(front, codes, count):
+    """Tap in mV on the summer of each bit of a record: bit k goes to the even half when k is odd,
+    as in eye_samples."""
+    index = np.arange(count)
+    return np.where(index % 2 == 1, front.tap(codes["tap_even"]), front.tap(codes["tap_odd"]))
+
+
+def tap_feedback(taps, decisions, settle):
+    """Tap term at each sampling instant of a periodic record of decisions (+1 or -1).
+
+    Bit k's summer carries the other half's decisions k - 1 and k - 3 in the shares settle and
+    1 - settle, and the term is subtracted from its output.
+    """
+    decisions = np.asarray(decisions, dtype=float)
+    return np.asarray(taps) * (settle * np.roll(decisions, 1) + (1 - settle) * np.roll(decisions, 3))
+
+
+def slicer_shift(front, codes, count):
+    """Shift in mV at each data slicer's input from its offset and trim, for each bit of a record."""
+    offset = front.params["slicer_offset_mv"]
+    even = front.summer_gain * (float(offset["de"]) + front.trim(codes["trim_de"]))
+    odd = front.summer_gain * (float(offset["do"]) + front.trim(codes["trim_do"]))
+    return np.where(np.arange(count) % 2 == 1, even, odd)
