@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup channel layout lane sweep test check plots clean crossed longrun
+.PHONY: all setup channel layout lane sweep test check plots clean crossed longrun flow
 
 all: check
 
@@ -48,6 +48,9 @@ longrun: setup channel layout
 	  signoff sim -j 1 signoff/grorx.toml model --corner tt,ss,ff --out $$fits || exit 1; \
 	fi; \
 	$(PYTHON) benches/longrun.py --fits $$fits --out tests/cases/longrun.csv --plot doc/bathtub.png
+
+flow: setup
+	$(PYTHON) benches/flow.py
 
 test: setup channel
 	$(PYTHON) -m pytest -q tests
