@@ -104,7 +104,8 @@ meas tran sin_first avg sin from=3.55n to=3.75n
 let vid_set = $vid_first*0.02/sin_first
 alterparam vid = $&vid_set
 reset
-tran 2p 5.2n
+* the tap step is read 1.15 ns after the ck_o edge, which comes near 4.06 ns at ss and -40 C
+tran 2p 5.4n
 
 * loop delay
 meas tran t_ck when v(ck_o)=v(half) rise=1 td=3.5n

@@ -28,14 +28,15 @@ xpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 xpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * precharge
-* restores ln within the 600 ps low phase, scaled with the latch load
-xrn ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* The drawn ln carries about 7.4 fF of wiring and must be restored within the 0.55 ns low
+* phase at ss. At 1.4 um the drawn slicer kept its last decision as 13 to 17 mV of hysteresis.
+xrn ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * matches xrn
-xrp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-* clears the last decision from sn
-xrsn sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* clears the last decision from sn, which carries about 7.4 fF of wiring in the drawn cell
+xrsn sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matches xrsn
-xrsp sp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsp sp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * equalizers
 * The precharge alone leaves ln and lp about 7 mV apart at ss, which shows up as

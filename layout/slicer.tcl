@@ -46,6 +46,14 @@ proc slicer_device {kind name x y orient params} {
     select clear
 }
 
+# Two single-finger devices that share the middle stripe, drawn in place of an nf 2 device.
+# At minimum length the generator puts every other gate contact on top, where it would hit the
+# nwell tap. Both contacts stay on the bottom here and are joined into one bar below.
+proc slicer_fingers {kind name x y params} {
+    slicer_device $kind ${name}_1 [expr {$x - 44}] $y "" $params
+    slicer_device $kind ${name}_2 [expr {$x + 44}] $y "" $params
+}
+
 # via1 on a vertical metal1 stripe
 proc slicer_v1 {x y} {
     slicer_rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
@@ -300,8 +308,9 @@ proc slicer_draw {} {
     foreach x {-672 -556 -352 -160 160 352 556 672} {
         slicer_v1 $x [expr {$t1 - 164}]
     }
-    slicer_rect metal2 -704 [expr {$t1 - 190}] 704 [expr {$t1 - 138}]
-    slicer_pair metal2 600 [expr {$t1 - 190}] 628 [expr {$h - 100}]
+    slicer_rect metal2 -808 [expr {$t1 - 190}] 808 [expr {$t1 - 138}]
+    # straps to the top rail run at the cell edges to clear the ln strap of the precharge row
+    slicer_pair metal2 780 [expr {$t1 - 190}] 808 [expr {$h - 100}]
 
     # ln and lp straps, with the equalizer stripes drawn down to them
     foreach x {-256 256} {
@@ -316,20 +325,25 @@ proc slicer_draw {} {
     slicer_pair metal2 406 [expr {$t1 - 110}] 434 [expr {$b2 + 84}]
 
     # precharge of ln, lp, sn and sp, gate contacts facing the clock bar
-    slicer_device pfet_01v8 slicer_xrn -512 [expr {$b2 + 104}] "" {w 1.4 l 0.15 nf 1 topc 0 botc 1}
-    slicer_device pfet_01v8 slicer_xrp 512 [expr {$b2 + 104}] "" {w 1.4 l 0.15 nf 1 topc 0 botc 1}
-    slicer_device pfet_01v8 slicer_xrsn -208 [expr {$b2 + 64}] "" {w 1 l 0.15 nf 1 topc 0 botc 1}
-    slicer_device pfet_01v8 slicer_xrsp 208 [expr {$b2 + 64}] "" {w 1 l 0.15 nf 1 topc 0 botc 1}
+    slicer_fingers pfet_01v8 slicer_xrn -600 [expr {$b2 + 104}] {w 1.4 l 0.15 nf 1 topc 0 botc 1}
+    slicer_fingers pfet_01v8 slicer_xrp 600 [expr {$b2 + 104}] {w 1.4 l 0.15 nf 1 topc 0 botc 1}
+    slicer_fingers pfet_01v8 slicer_xrsn -252 [expr {$b2 + 64}] {w 1 l 0.15 nf 1 topc 0 botc 1}
+    slicer_fingers pfet_01v8 slicer_xrsp 252 [expr {$b2 + 64}] {w 1 l 0.15 nf 1 topc 0 botc 1}
+    # join the gate contact pads of each finger pair
+    foreach x {-600 -252 252 600} {
+        slicer_rect poly [expr {$x - 11}] [expr {$b2 - 97}] [expr {$x + 11}] [expr {$b2 - 31}]
+        slicer_rect locali [expr {$x - 11}] [expr {$b2 - 81}] [expr {$x + 11}] [expr {$b2 - 47}]
+    }
     slicer_device pfet_01v8 slicer_xeqs 0 [expr {$b2 + 14}] "" {w 0.5 l 0.15 nf 1 topc 0 botc 1}
 
     # clock bar, and the clock spine from the pin down to the tail
-    slicer_rect metal1 -541 [expr {$b2 - 90}] 541 [expr {$b2 - 38}]
+    slicer_rect metal1 -672 [expr {$b2 - 90}] 672 [expr {$b2 - 38}]
     slicer_v12 0 [expr {$b2 - 64}]
     slicer_rect metal3 -30 [expr {$yt + 147}] 30 $h
     slicer_label clk metal3 -60 [expr {$h - 120}] 60 $h
 
     # sn, sp and ln at the precharge row
-    foreach x {-468 -164 164 468} {
+    foreach x {-600 -252 252 600} {
         slicer_v1 $x [expr {$b2 + 58}]
     }
     slicer_pair metal1 18 [expr {$b2 + 26}] 70 [expr {$b2 + 90}]
@@ -337,16 +351,16 @@ proc slicer_draw {} {
     slicer_rect via1 18 [expr {$b2 + 32}] 70 [expr {$b2 + 84}]
     slicer_pair metal2 18 [expr {$b2 + 26}] 70 [expr {$b2 + 90}]
     slicer_pair metal2 18 [expr {$b2 + 30}] 337 [expr {$b2 + 86}]
-    slicer_pair metal2 406 [expr {$b2 + 32}] 500 [expr {$b2 + 84}]
+    slicer_pair metal2 406 [expr {$b2 + 32}] 632 [expr {$b2 + 84}]
     slicer_v2 -300 [expr {$b2 + 58}]
     slicer_v2 300 [expr {$b2 + 58}]
     slicer_pair metal3 270 [expr {$yin + 88}] 330 [expr {$b2 + 58}]
 
     # precharge vdd
-    foreach x {-556 -252 252 556} {
+    foreach x {-688 -512 -340 -164 164 340 512 688} {
         slicer_v1 $x [expr {$b2 + 144}]
     }
-    slicer_rect metal2 -628 [expr {$b2 + 118}] 628 [expr {$b2 + 170}]
+    slicer_rect metal2 -808 [expr {$b2 + 118}] 808 [expr {$b2 + 170}]
     slicer_pair metal2 238 [expr {$b2 + 170}] 266 [expr {$h - 100}]
 }
 
