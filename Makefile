@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup channel layout lane sweep test check plots clean crossed longrun flow
+.PHONY: all setup channel layout lane sweep test check plots clean crossed longrun flow idle
 
 all: check
 
@@ -48,6 +48,11 @@ longrun: setup channel layout
 	  signoff sim -j 1 signoff/grorx.toml model --corner tt,ss,ff --out $$fits || exit 1; \
 	fi; \
 	$(PYTHON) benches/longrun.py --fits $$fits --out tests/cases/longrun.csv --plot doc/bathtub.png
+
+# the transistor idle run at tt takes about two CPU hours
+idle: setup channel layout
+	signoff extract signoff/grorx.toml slice
+	$(PYTHON) benches/idle.py --corner tt --out tests/cases/idle_tt.json
 
 flow: setup
 	$(PYTHON) benches/flow.py

@@ -64,9 +64,9 @@ class Setup:
                    env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
 
     @classmethod
-    def standalone(cls, corner):
+    def standalone(cls, corner, netlist=None):
         kit = KIT_CORNERS[corner]
-        return cls(corner, kit["vdd"], kit["temp"])
+        return cls(corner, kit["vdd"], kit["temp"], netlist=netlist)
 
     def lines(self):
         if self.header:
@@ -76,6 +76,8 @@ class Setup:
             out = [f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {process}",
                    f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
             out += [f".include {ROOT}/circuits/{leaf}.spice" for leaf in LEAVES]
+            if self.netlist:
+                out.append(f".include {self.netlist}")
         return out
 
 
@@ -289,20 +291,40 @@ def control_lines(name, stop, saves):
 LANE_OUTPUTS = [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(8)]
 
 
-def lane_ports(codes):
-    return ["rxp", "rxn", "ckp", "ckn", "vdd"] + code_nets(codes) + LANE_OUTPUTS + ["ck200", "ck200b", "vdd", "vss"]
+def lane_ports(codes, en="vdd"):
+    return ["rxp", "rxn", "ckp", "ckn", en] + code_nets(codes) + LANE_OUTPUTS + ["ck200", "ck200b", "vdd", "vss"]
 
 
-def lane_deck(setup, folder, name, bits, phase, codes, stop, saves):
+ENABLE_EDGE = 100e-12
+
+
+def enable_lines(fall, rise, edge=ENABLE_EDGE):
+    """The lane's en from a logic buffer on the logic supply, low from `fall` to `rise` at its input."""
+    if not (0 < fall and fall + edge < rise):
+        raise ValueError(f"enable must fall after 0 and rise after its fall, got {fall!r} and {rise!r}")
+    return [
+        "* bias enable from a logic buffer",
+        f"venable en_in 0 pwl(0 {{vdd}} {fall:.6e} {{vdd}} {fall + edge:.6e} 0"
+        f" {rise:.6e} 0 {rise + edge:.6e} {{vdd}})",
+        "xenable en_in vss vss vlogic vlogic en sky130_fd_sc_hd__buf_2",
+        "cw_en en vss 20f",
+    ]
+
+
+def lane_deck(setup, folder, name, bits, phase, codes, stop, saves, enable=None):
+    """The lane deck; `enable`, a (fall, rise) pair of times, drives en from a logic buffer in place of vdd."""
     folder = Path(folder)
     lines = deck_head(setup, name, folder, PARENTS)
-    (folder / "std_cells.spice").write_text(std_cell("sky130_fd_sc_hd__dfxtp_1") + "\n")
+    cells = ["sky130_fd_sc_hd__dfxtp_1"] + (["sky130_fd_sc_hd__buf_2"] if enable else [])
+    (folder / "std_cells.spice").write_text("\n".join(std_cell(cell) for cell in cells) + "\n")
     lines += [f".include {folder}/std_cells.spice", ""]
     lines += ["vlane vdd 0 {vdd}", "vground vss 0 0", "vlogic vlogic 0 {vdd}", ""]
     lines += driver_lines(bits) + [""]
     lines += clock_lines(phase, stop) + [""]
+    if enable:
+        lines += enable_lines(*enable) + [""]
     lines += ["* lane, and the logic's capture flops on their own supply"]
-    lines += ["xlane " + " ".join(lane_ports(codes)) + " lane"]
+    lines += ["xlane " + " ".join(lane_ports(codes, "en" if enable else "vdd")) + " lane"]
     for out in LANE_OUTPUTS:
         lines += [f"xcapture_{out} ck200 {out} vss vss vlogic vlogic q_{out} sky130_fd_sc_hd__dfxtp_1"]
     lines += ["", clock_rest(setup)]
@@ -612,3 +634,122 @@ def tap_error_steps(taps, h1_mv, step_mv):
     ideal = int(np.round(h1_mv / step_mv))
     misses = [tap - ideal for tap in taps]
     return max(misses, key=abs), ideal
+
+
+def trained_codes(setup, folder, choose):
+    """The model fitted at this corner, the logic trained around it, and the lane codes that `choose`
+    takes from the training result."""
+    import modelbench
+    import training
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = modelbench.fit(setup, folder / "model")
+    trained = training.train(params, folder / "training")
+    return check_codes(choose(trained)), params, trained
+
+
+# idle and wake of the transistor lane
+
+WORD_CLOCK = 8 * UI
+WAKE_LIMIT = 64
+
+# the first error-free word after idle must be followed by this many more, all error-free, before
+# the run ends, so that a word clean by chance is not taken for the wake
+WAKE_MARGIN = 8
+
+IDLE_SAVES = ["v(en)", "v(ck200)"] + [f"v(d{bit})" for bit in range(8)] + ["v(xlane.sep)", "v(xlane.sen)",
+                                                                             "i(vlane)"]
+
+
+def idle_timing(latency, before, idle, after):
+    """Enable fall and rise at the buffer input and the end of the run, from word clock counts.
+
+    `before` word clocks of received pattern precede the fall, the enable stays low for `idle`
+    word clocks, and the run ends `after` + 1 word clocks past the rise.
+    """
+    for name, count in (("before", before), ("idle", idle), ("after", after)):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+            raise ValueError(f"{name} must be a positive count of word clocks, got {count!r}")
+    fall = HOLD + latency + PIPELINE + before * WORD_CLOCK
+    rise = fall + idle * WORD_CLOCK
+    stop = rise + (after + 1) * WORD_CLOCK
+    return fall, rise, stop
+
+
+def prbs_word_errors(words, sent, shift):
+    """Bit errors of every word against the PRBS7 pattern at the given shift, as compare_prbs places it."""
+    received = measure.serialize(words)
+    period = np.asarray(sent[:measure.PRBS7_PERIOD], dtype=np.uint8)
+    if len(period) < measure.PRBS7_PERIOD:
+        raise ValueError("sent pattern shorter than one PRBS7 period")
+    expected = period[(np.arange(len(received)) + shift) % measure.PRBS7_PERIOD]
+    return (received != expected).reshape(-1, 8).sum(axis=1)
+
+
+def count_wake(words, capture, sent, fall, rise, margin=WAKE_MARGIN):
+    """Word clocks from the enable's rise through the first word from which every word to the end of
+    the run is error-free, counting the capture of that word; with the checks of the words before idle."""
+    words = np.asarray(words)
+    capture = np.asarray(capture, dtype=float)
+    if words.ndim != 2 or len(words) != len(capture):
+        raise RuntimeError(f"{len(words)} words against {len(capture)} capture times")
+    if not fall < rise:
+        raise RuntimeError(f"enable rises at {rise:.4g} s, not after its fall at {fall:.4g} s")
+    before = capture < fall
+    if not np.any(before) or np.any(np.diff(before.astype(int)) > 0):
+        raise RuntimeError("no words captured before idle")
+    errors_before, bits_before, shift = measure.compare_prbs(measure.serialize(words[before]), sent)
+
+    errors = prbs_word_errors(words, sent, shift)
+    after = np.nonzero(capture > rise)[0]
+    if len(after) == 0:
+        raise RuntimeError("no words captured after the enable rises")
+    failed = np.nonzero(errors[after])[0]
+    first = int(failed[-1]) + 1 if len(failed) else 0
+    clean = len(after) - first
+    if clean == 0:
+        raise RuntimeError(f"no error-free word in the {len(after)} word clocks after leaving idle")
+    if clean < margin + 1:
+        raise RuntimeError(f"the run ends {clean - 1} words after the first error-free word, "
+                           f"{margin} are needed to trust it")
+    return {
+        "wake_word_clocks": first + 1,
+        "errors_before": int(errors_before),
+        "bits_before": int(bits_before),
+        "errors_after": int(errors[after[first:]].sum()),
+        "bits_after": 8 * clean,
+        "wake_error_words": int(np.count_nonzero(errors[after[:first]])),
+        "words_after_rise": int(len(after)),
+        "idle_ns": (rise - fall) * 1e9,
+        "shift": int(shift),
+    }
+
+
+def measure_idle(path, vdd, sent, arrival, margin=WAKE_MARGIN):
+    """The wake count of an idle run, read from its wrdata file."""
+    t, vec = measure.read_wrdata(path, ["v(en)", "v(ck200)"] + [f"v(d{bit})" for bit in range(8)])
+    falls = measure.edges(t, vec["v(en)"], vdd / 2, rising=False)
+    rises = measure.edges(t, vec["v(en)"], vdd / 2, rising=True)
+    if len(falls) != 1 or len(rises) != 1:
+        raise RuntimeError(f"the enable falls {len(falls)} and rises {len(rises)} times, once each is needed")
+    words, capture = received_words(t, vec, vdd, arrival, len(sent))
+    return count_wake(words, capture, sent, float(falls[0]), float(rises[0]), margin)
+
+
+def run_idle(setup, folder, codes, pulse, before, idle, after):
+    """The transistor lane on fixed codes with PRBS7 and the clock throughout, its enable dropped for
+    `idle` word clocks; returns the wake count and its checks."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = check_codes(codes)
+    phase = clock_start(clock_phase(pulse))
+    fall, rise, stop = idle_timing(pulse["latency"], before, idle, after)
+    nbits = int(np.ceil((stop - HOLD) / UI)) + 8
+    bits = sources.prbs7(nbits)
+    deck = lane_deck(setup, folder, "idle", bits, phase, codes, stop, IDLE_SAVES, enable=(fall, rise))
+    cpu = run_ngspice(deck, folder)
+    result = measure_idle(folder / "idle.dat", setup.vdd, bits, HOLD + pulse["latency"])
+    result.update(lane_cpu_s=cpu, lane_ns=stop * 1e9, cpu_s_per_ns=cpu / (stop * 1e9), bits_sent=nbits,
+                  phase_ps=phase * 1e12, latency_ps=pulse["latency"] * 1e12)
+    return result

@@ -14,8 +14,8 @@ module rx_adapt #(
     input  logic [7:0]         settle,
     input  logic [7:0]         data,
     input  logic [7:0]         err,
-    input  logic signed [7:0]  trim_ee,
-    input  logic signed [7:0]  trim_eo,
+    input  logic signed [9:0]  offset_ee,
+    input  logic signed [9:0]  offset_eo,
     output logic signed [5:0]  tap_e,
     output logic signed [5:0]  tap_o,
     output logic signed [8:0]  threshold,
@@ -33,8 +33,10 @@ module rx_adapt #(
   localparam int LEVEL_LIMIT = 254 << FRAC;
   localparam int HALF = 1 << (FRAC - 1);
 
+  // the accumulators hold their value plus HALF, so rounding to the nearest code is a plain shift
   logic signed [10:0] tap_e_acc;
   logic signed [10:0] tap_o_acc;
+  logic signed [12:0] level_biased;
   logic [7:0]         holdoff;
   logic               last_even;
 
@@ -58,42 +60,39 @@ module rx_adapt #(
       tap_o_delta <= '0;
       above       <= '0;
       below       <= '0;
+      level_delta <= '0;
     end else begin
       tap_e_delta <= 4'($countones(agree[3:0])) - 4'($countones(disagree[3:0]));
       tap_o_delta <= 4'($countones(agree[7:4])) - 4'($countones(disagree[7:4]));
       above       <= 4'($countones(data & err));
       below       <= 4'($countones(data & ~err));
+      level_delta <= 13'(above) - (level_phase ? 13'(LEVEL_DOWN) : 13'sd1) * 13'(below);
     end
   end
 
-  assign level_delta = 13'(above) - (level_phase ? 13'(LEVEL_DOWN) : 13'sd1) * 13'(below);
-
   // fixed point with saturation
   function automatic logic signed [12:0] limit(input logic signed [13:0] value, input int bound);
-    if (value > 14'(bound)) return 13'(bound);
-    if (value < -14'(bound)) return -13'(bound);
+    if (value > 14'(bound + HALF)) return 13'(bound + HALF);
+    if (value < 14'(HALF - bound)) return 13'(HALF - bound);
     return 13'(value);
   endfunction
 
   function automatic logic signed [8:0] nearest(input logic signed [12:0] value);
     logic signed [12:0] shifted;
-    shifted = (value + 13'(HALF)) >>> FRAC;
+    shifted = value >>> FRAC;
     return 9'(shifted);
   endfunction
 
   logic signed [12:0] tap_e_next;
   logic signed [12:0] tap_o_next;
   logic signed [12:0] level_next;
-  logic signed [9:0]  code_ee;
-  logic signed [9:0]  code_eo;
   logic               saturated;
+  logic [1:0]         blank;
 
   assign tap_e_next = limit(14'(tap_e_acc) + 14'(tap_e_delta), TAP_LIMIT);
   assign tap_o_next = limit(14'(tap_o_acc) + 14'(tap_o_delta), TAP_LIMIT);
-  assign level_next = limit(14'(level_acc) + 14'(level_delta), LEVEL_LIMIT);
-  assign code_ee    = 10'(trim_ee) - 10'(threshold);
-  assign code_eo    = 10'(trim_eo) - 10'(threshold);
-  assign saturated  = code_ee >= 10'sd127 || code_ee <= -10'sd127 || code_eo >= 10'sd127 || code_eo <= -10'sd127;
+  assign level_next = limit(14'(level_biased) + 14'(level_delta), LEVEL_LIMIT);
+  assign level_acc  = level_biased - 13'(HALF);
 
   // convergence on window means, because the level search dithers over several codes
   localparam int MEAN_TOLERANCE = 1 << FRAC;
@@ -108,7 +107,10 @@ module rx_adapt #(
   logic signed [12+WINDOW_BITS:0]  level_total;
   logic signed [10:0]              tap_e_new, tap_o_new;
   logic signed [12:0]              level_new;
-  logic                            steady;
+  logic signed [10:0]              tap_e_closed, tap_o_closed;
+  logic signed [12:0]              level_closed;
+  logic                            closing, deciding;
+  logic                            steady, last_window;
 
   function automatic logic close(input logic signed [13:0] first, input logic signed [13:0] second);
     logic signed [13:0] difference;
@@ -118,19 +120,16 @@ module rx_adapt #(
 
   assign tap_e_total = tap_e_sum + (11 + WINDOW_BITS)'(tap_e_acc);
   assign tap_o_total = tap_o_sum + (11 + WINDOW_BITS)'(tap_o_acc);
-  assign level_total = level_sum + (13 + WINDOW_BITS)'(level_acc);
+  assign level_total = level_sum + (13 + WINDOW_BITS)'(level_biased);
   assign tap_e_new   = 11'(tap_e_total >>> WINDOW_BITS);
   assign tap_o_new   = 11'(tap_o_total >>> WINDOW_BITS);
   assign level_new   = 13'(level_total >>> WINDOW_BITS);
-  assign steady      = windows >= 6'(MIN_WINDOWS - 1)
-                    && close(14'(level_new), 14'(level_mean))
-                    && (level_phase || (close(14'(tap_e_new), 14'(tap_e_mean)) && close(14'(tap_o_new), 14'(tap_o_mean))));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tap_e_acc     <= '0;
-      tap_o_acc     <= '0;
-      level_acc     <= '0;
+      tap_e_acc     <= 11'(HALF);
+      tap_o_acc     <= 11'(HALF);
+      level_biased  <= 13'(HALF);
       median        <= '0;
       tap_e         <= '0;
       tap_o         <= '0;
@@ -151,14 +150,29 @@ module rx_adapt #(
       tap_e_mean    <= '0;
       tap_o_mean    <= '0;
       level_mean    <= '0;
+      tap_e_closed  <= '0;
+      tap_o_closed  <= '0;
+      level_closed  <= '0;
+      closing       <= 1'b0;
+      deciding      <= 1'b0;
+      steady        <= 1'b0;
+      last_window   <= 1'b0;
+      saturated     <= 1'b0;
+      blank         <= '0;
     end else begin
       last_even <= data[3];
       done      <= 1'b0;
 
+      // The error codes arrive from the sequencer three clocks after the threshold they use, so the check
+      // is blanked after each new code until its own offsets come through.
+      if (blank != 0) blank <= blank - 2'd1;
+      saturated <= blank == 0 && (offset_ee >= 10'sd127 || offset_ee <= -10'sd127
+                                  || offset_eo >= 10'sd127 || offset_eo <= -10'sd127);
+
       if (begin_code) begin
-        tap_e_acc     <= '0;
-        tap_o_acc     <= '0;
-        level_acc     <= '0;
+        tap_e_acc     <= 11'(HALF);
+        tap_o_acc     <= 11'(HALF);
+        level_biased  <= 13'(HALF);
         median        <= '0;
         tap_e         <= '0;
         tap_o         <= '0;
@@ -174,12 +188,18 @@ module rx_adapt #(
         tap_e_sum     <= '0;
         tap_o_sum     <= '0;
         level_sum     <= '0;
+        closing       <= 1'b0;
+        deciding      <= 1'b0;
+        saturated     <= 1'b0;
+        blank         <= 2'd3;
       end else if (busy && freeze) begin
         holdoff <= settle;
       end else if (busy && saturated) begin
         sat  <= 1'b1;
         busy <= 1'b0;
         done <= 1'b1;
+        closing  <= 1'b0;
+        deciding <= 1'b0;
         if (!level_phase) median <= level_acc;
       end else if (busy) begin
         window_words <= window_words + 1'b1;
@@ -188,10 +208,10 @@ module rx_adapt #(
         level_sum    <= level_total;
 
         // the applied codes follow the accumulators, and every change waits out the settle count
-        if (nearest(13'(tap_e_acc)) != 9'(tap_e) || nearest(13'(tap_o_acc)) != 9'(tap_o) || nearest(level_acc) != threshold) begin
+        if (nearest(13'(tap_e_acc)) != 9'(tap_e) || nearest(13'(tap_o_acc)) != 9'(tap_o) || nearest(level_biased) != threshold) begin
           tap_e     <= 6'(nearest(13'(tap_e_acc)));
           tap_o     <= 6'(nearest(13'(tap_o_acc)));
-          threshold <= nearest(level_acc);
+          threshold <= nearest(level_biased);
           holdoff   <= settle;
         end else if (holdoff != 0) begin
           holdoff <= holdoff - 8'd1;
@@ -200,32 +220,56 @@ module rx_adapt #(
             tap_e_acc <= 11'(tap_e_next);
             tap_o_acc <= 11'(tap_o_next);
           end
-          level_acc <= level_next;
+          level_biased <= level_next;
         end
 
-        // each phase ends on the mean of its last window
+        // a window closes over three cycles: its sums, then the means and the test, then the decision
         if (window_words == '1) begin
-          tap_e_sum  <= '0;
-          tap_o_sum  <= '0;
-          level_sum  <= '0;
-          tap_e_mean <= tap_e_new;
-          tap_o_mean <= tap_o_new;
-          level_mean <= level_new;
-          windows    <= windows + 6'd1;
+          tap_e_sum    <= '0;
+          tap_o_sum    <= '0;
+          level_sum    <= '0;
+          tap_e_closed <= tap_e_new;
+          tap_o_closed <= tap_o_new;
+          level_closed <= level_new;
+          closing      <= 1'b1;
+        end
+      end
 
-          if (steady || windows == 6'(MAX_WINDOWS - 1)) begin
-            windows <= '0;
-            holdoff <= settle;
+      if (busy && !begin_code && !saturated) begin
+        if (closing) begin
+          closing     <= 1'b0;
+          deciding    <= 1'b1;
+          tap_e_mean  <= tap_e_closed;
+          tap_o_mean  <= tap_o_closed;
+          level_mean  <= level_closed;
+          windows     <= windows + 6'd1;
+          last_window <= windows == 6'(MAX_WINDOWS - 1);
+          steady      <= windows >= 6'(MIN_WINDOWS - 1)
+                      && close(14'(level_closed), 14'(level_mean))
+                      && (level_phase || (close(14'(tap_e_closed), 14'(tap_e_mean))
+                                          && close(14'(tap_o_closed), 14'(tap_o_mean))));
+        end
+
+        // the next window restarts with the new phase
+        if (deciding) begin
+          deciding <= 1'b0;
+          if (steady || last_window) begin
+            windows      <= '0;
+            window_words <= '0;
+            tap_e_sum    <= '0;
+            tap_o_sum    <= '0;
+            level_sum    <= '0;
+            holdoff      <= settle;
             if (!level_phase) begin
-              lms_timeout <= !steady;
-              tap_e_acc   <= tap_e_new;
-              tap_o_acc   <= tap_o_new;
-              level_acc   <= level_new;
-              median      <= level_new;
-              level_phase <= 1'b1;
+              lms_timeout  <= !steady;
+              tap_e_acc    <= tap_e_closed;
+              tap_o_acc    <= tap_o_closed;
+              level_biased <= level_closed;
+              median       <= level_closed - 13'(HALF);
+              level_phase  <= 1'b1;
             end else begin
               level_timeout <= !steady;
-              level_acc     <= level_new;
+              level_biased  <= level_closed;
               busy          <= 1'b0;
               done          <= 1'b1;
             end

@@ -64,10 +64,27 @@ module rx_sequencer #(
 
   logic [1:0]  code;
   logic [21:0] count;
+  logic        couple_over, trim_over, data_over;
+
+  // The count limits are compared a clock ahead. The flags hold only in their own state, so a stale
+  // flag never carries into the next state, and a new trim code starts with walk_load asserted.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      couple_over <= 1'b0;
+      trim_over   <= 1'b0;
+      data_over   <= 1'b0;
+    end else begin
+      couple_over <= !start && state == COUPLE && count >= 22'(couple_wait);
+      trim_over   <= !start && state == TRIM && count >= 22'(TRIM_LIMIT);
+      data_over   <= !start && state == WAIT_DATA && count[21:6] >= data_wait;
+    end
+  end
 
   // votes
   logic [8:0]        round_words;
+  logic [8:0]        vote_end;
   logic              vote_done;
+  logic              counting;
   logic [4:0]        ones [4];
   logic [3:0]        samples [4];
   logic              walk_load;
@@ -79,7 +96,6 @@ module rx_sequencer #(
   assign samples[1] = err[3:0];
   assign samples[2] = data[7:4];
   assign samples[3] = err[7:4];
-  assign vote_done  = state == TRIM && !idle && round_words == 9'(settle) + 9'(VOTE_WORDS);
 
   for (genvar s = 0; s < 4; s++) begin : slicer
     rx_trim_walk walk (
@@ -97,6 +113,8 @@ module rx_sequencer #(
   end
 
   // tap and level adaptation
+  logic signed [7:0]  slice_ee, slice_eo;
+  logic signed [9:0]  offset_ee, offset_eo;
   logic               adapt_begin;
   logic signed [5:0]  adapt_tap_e, adapt_tap_o;
   logic signed [8:0]  adapt_threshold;
@@ -112,8 +130,8 @@ module rx_sequencer #(
       .settle       (settle),
       .data         (data),
       .err          (err),
-      .trim_ee      (trims[code][1]),
-      .trim_eo      (trims[code][3]),
+      .offset_ee    (offset_ee),
+      .offset_eo    (offset_eo),
       .tap_e        (adapt_tap_e),
       .tap_o        (adapt_tap_o),
       .threshold    (adapt_threshold),
@@ -127,9 +145,7 @@ module rx_sequencer #(
       .level_timeout(adapt_level_timeout)
   );
 
-  function automatic logic signed [7:0] error_code(input logic signed [7:0] trim, input logic signed [8:0] threshold);
-    logic signed [9:0] value;
-    value = 10'(trim) - 10'(threshold);
+  function automatic logic signed [7:0] error_code(input logic signed [9:0] value);
     if (value > 10'sd127) return 8'sd127;
     if (value < -10'sd127) return -8'sd127;
     return 8'(value);
@@ -141,15 +157,90 @@ module rx_sequencer #(
     return 9'(shifted);
   endfunction
 
+  // Error slicer codes. The trims and threshold are registered ahead of the difference, which is taken
+  // in two halves a clock apart because a 10 bit ripple borrow does not fit the clock at ss.
+  logic signed [12:0] run_level;
+  logic signed [8:0]  error_threshold;
+  logic [5:0]         low_ee, low_eo;
+  logic [4:0]         high_ee, high_eo, high_threshold;
+  logic [8:0]         settle_last, vote_last;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slice_ee        <= '0;
+      slice_eo        <= '0;
+      run_level       <= '0;
+      error_threshold <= '0;
+      low_ee          <= '0;
+      low_eo          <= '0;
+      high_ee         <= '0;
+      high_eo         <= '0;
+      high_threshold  <= '0;
+      offset_ee       <= '0;
+      offset_eo       <= '0;
+      vote_end        <= '0;
+      vote_last       <= '0;
+      settle_last     <= '0;
+    end else begin
+      slice_ee        <= trims[code][1];
+      slice_eo        <= trims[code][3];
+      run_level       <= levels[kept];
+      error_threshold <= (state == RUN) ? nearest(run_level) : adapt_threshold;
+      low_ee          <= {1'b0, slice_ee[4:0]} - {1'b0, error_threshold[4:0]};
+      low_eo          <= {1'b0, slice_eo[4:0]} - {1'b0, error_threshold[4:0]};
+      high_ee         <= {{2{slice_ee[7]}}, slice_ee[7:5]};
+      high_eo         <= {{2{slice_eo[7]}}, slice_eo[7:5]};
+      high_threshold  <= {error_threshold[8], error_threshold[8:5]};
+      offset_ee       <= {high_ee - high_threshold - 5'(low_ee[5]), low_ee[4:0]};
+      offset_eo       <= {high_eo - high_threshold - 5'(low_eo[5]), low_eo[4:0]};
+
+      // round limits
+      vote_end        <= 9'(settle) + 9'(VOTE_WORDS);
+      vote_last       <= 9'(settle) + 9'(VOTE_WORDS - 1);
+      settle_last     <= 9'(settle) - 9'd1;
+    end
+  end
+
   // best unsaturated level, the higher boost code on a tie
+  // The levels are compared in short slices, and the slices are combined a clock later.
+  function automatic logic [6:0] compare_slices(input logic signed [12:0] first, input logic signed [12:0] second);
+    logic [12:0] a, b;
+    a = first ^ 13'h1000;
+    b = second ^ 13'h1000;
+    return {a[12:10] > b[12:10], a[9:7] > b[9:7], a[6:4] > b[6:4], a[3:0] >= b[3:0],
+            a[12:10] == b[12:10], a[9:7] == b[9:7], a[6:4] == b[6:4]};
+  endfunction
+
+  function automatic logic at_least(input logic [6:0] slices);
+    return slices[6] || (slices[2] && (slices[5] || (slices[1] && (slices[4] || (slices[0] && slices[3])))));
+  endfunction
+
+  logic [6:0] level_slices [4][4];
+  logic [3:0] higher [4];
   logic [1:0] best;
   logic       found;
+  logic [1:0] ranked;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int a = 0; a < 4; a++) begin
+        higher[a] <= '0;
+        for (int b = 0; b < 4; b++) level_slices[a][b] <= '0;
+      end
+    end else begin
+      for (int a = 0; a < 4; a++)
+        for (int b = 0; b < 4; b++) begin
+          level_slices[a][b] <= compare_slices(levels[a], levels[b]);
+          higher[a][b]       <= at_least(level_slices[a][b]);
+        end
+    end
+  end
 
   always_comb begin
     best  = '0;
     found = 1'b0;
     for (int b = 0; b < 4; b++) begin
-      if (!lvl_sat[b] && (!found || levels[b] >= levels[best])) begin
+      if (!lvl_sat[b] && (!found || higher[b][best])) begin
         best  = 2'(b);
         found = 1'b1;
       end
@@ -191,6 +282,9 @@ module rx_sequencer #(
       count         <= '0;
       round_words   <= '0;
       walk_load     <= 1'b0;
+      vote_done     <= 1'b0;
+      ranked        <= '0;
+      counting      <= 1'b0;
       adapt_begin   <= 1'b0;
       for (int b = 0; b < 4; b++) begin
         for (int s = 0; s < 4; s++) trims[b][s] <= '0;
@@ -205,6 +299,7 @@ module rx_sequencer #(
       end
     end else begin
       walk_load   <= 1'b0;
+      vote_done   <= 1'b0;
       adapt_begin <= 1'b0;
       check_start <= 1'b0;
 
@@ -229,10 +324,11 @@ module rx_sequencer #(
         case (state)
           COUPLE: begin
             if (!idle) count <= count + 22'd1;
-            if (count >= 22'(couple_wait)) begin
+            if (couple_over) begin
               state <= TRIM;
               count <= '0;
               round_words <= '0;
+              counting    <= settle == 0;
               for (int s = 0; s < 4; s++) begin
                 walk_start[s] <= '0;
                 ones[s]       <= '0;
@@ -241,7 +337,8 @@ module rx_sequencer #(
             end
           end
 
-          // the four slicers walk in lockstep, one settle and one vote a round
+          // The four slicers walk in lockstep, one settle and one vote a round. The round has one more
+          // word than it counts, because the walks take the vote a clock after the last counted word.
           TRIM: begin
             boost   <= code;
             trim_de <= walk_code[0];
@@ -249,12 +346,17 @@ module rx_sequencer #(
             trim_do <= walk_code[2];
             trim_eo <= walk_code[3];
 
+            // counting marks the words from settle up to the vote, one word ahead
             if (idle || vote_done) begin
               round_words <= '0;
+              counting    <= settle == 0;
               for (int s = 0; s < 4; s++) ones[s] <= '0;
             end else begin
               round_words <= round_words + 9'd1;
-              if (round_words >= 9'(settle))
+              vote_done   <= round_words == vote_end;
+              if (round_words == settle_last) counting <= 1'b1;
+              if (round_words == vote_last) counting <= 1'b0;
+              if (counting)
                 for (int s = 0; s < 4; s++) ones[s] <= ones[s] + 5'($countones(samples[s]));
             end
             if (!idle) count <= count + 22'd1;
@@ -263,7 +365,7 @@ module rx_sequencer #(
               cal_fail   <= 1'b1;
               cal_slicer <= first_rail;
               state      <= FAIL;
-            end else if (!walk_load && (|walk_timeout || count >= 22'(TRIM_LIMIT))) begin
+            end else if (!walk_load && (|walk_timeout || trim_over)) begin
               trim_timeout <= 1'b1;
               state        <= FAIL;
             end else if (!walk_load && &walk_done) begin
@@ -273,6 +375,7 @@ module rx_sequencer #(
               end
               count <= '0;
               round_words <= '0;
+              counting    <= settle == 0;
               for (int s = 0; s < 4; s++) ones[s] <= '0;
               if (code == 2'd3) begin
                 state     <= WAIT_DATA;
@@ -292,7 +395,7 @@ module rx_sequencer #(
               state       <= ADAPT;
               count       <= '0;
               adapt_begin <= 1'b1;
-            end else if (count[21:6] >= data_wait) begin
+            end else if (data_over) begin
               data_timeout <= 1'b1;
               state        <= FAIL;
             end
@@ -304,8 +407,9 @@ module rx_sequencer #(
             trim_do <= trims[code][2];
             tap_e   <= adapt_tap_e;
             tap_o   <= adapt_tap_o;
-            trim_ee <= error_code(trims[code][1], adapt_threshold);
-            trim_eo <= error_code(trims[code][3], adapt_threshold);
+            trim_ee <= error_code(offset_ee);
+            trim_eo <= error_code(offset_eo);
+            ranked  <= '0;
 
             if (!adapt_begin && adapt_done) begin
               taps_e[code]  <= adapt_tap_e;
@@ -324,8 +428,11 @@ module rx_sequencer #(
             end
           end
 
+          // the level ranks take two clocks after the last level is written
           SELECT: begin
-            if (found) begin
+            if (ranked != 2'd2) begin
+              ranked <= ranked + 2'd1;
+            end else if (found) begin
               kept        <= best;
               code        <= best;
               state       <= RUN;
@@ -342,8 +449,8 @@ module rx_sequencer #(
             trim_do <= trims[kept][2];
             tap_e   <= taps_e[kept];
             tap_o   <= taps_o[kept];
-            trim_ee <= error_code(trims[kept][1], nearest(levels[kept]));
-            trim_eo <= error_code(trims[kept][3], nearest(levels[kept]));
+            trim_ee <= error_code(offset_ee);
+            trim_eo <= error_code(offset_eo);
           end
 
           default: ;

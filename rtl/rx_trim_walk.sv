@@ -28,21 +28,49 @@ module rx_trim_walk #(
 
   logic              more_ones;
   logic              more_zeros;
+  logic              low_clear;
+  logic              high_clear;
   logic              step_down;
   logic              keep_going;
   logic signed [8:0] below;
   logic signed [8:0] above;
+  logic signed [7:0] code_up, code_down;
+  logic              at_top, at_bottom;
 
-  assign more_ones  = ones > 5'd8;
-  assign more_zeros = ones < 5'd8;
   assign step_down  = (phase == FIRST) ? more_ones : down;
   assign keep_going = (phase == FIRST) ? (more_ones || more_zeros) : (down ? more_ones : more_zeros);
-  assign below      = (code > -8'sd124) ? 9'(code) - 9'(CHECK_STEP) : -9'sd127;
-  assign above      = (found < 8'sd124) ? 9'(found) + 9'(CHECK_STEP) : 9'sd127;
 
   assign done    = phase == DONE;
   assign rail    = phase == RAIL;
   assign timeout = phase == TIMEOUT;
+
+  // The vote arrives a clock after the last counted word, so the count is compared a clock early.
+  // The code only changes with a vote or a load, so the steps from it are registered the same way.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      more_ones  <= 1'b0;
+      more_zeros <= 1'b0;
+      low_clear  <= 1'b0;
+      high_clear <= 1'b0;
+      below      <= '0;
+      above      <= '0;
+      code_up    <= '0;
+      code_down  <= '0;
+      at_top     <= 1'b0;
+      at_bottom  <= 1'b0;
+    end else begin
+      more_ones  <= ones > 5'd8;
+      more_zeros <= ones < 5'd8;
+      low_clear  <= ones <= 5'(16 - UNANIMOUS);
+      high_clear <= ones >= 5'(UNANIMOUS);
+      below      <= (code > -8'sd124) ? 9'(code) - 9'(CHECK_STEP) : -9'sd127;
+      above      <= (found < 8'sd124) ? 9'(found) + 9'(CHECK_STEP) : 9'sd127;
+      code_up    <= code + 8'sd1;
+      code_down  <= code - 8'sd1;
+      at_top     <= code == 8'sd127;
+      at_bottom  <= code == -8'sd127;
+    end
+  end
 
   // more ones than zeros means the threshold sits below the offset, so the code steps down
   always_ff @(posedge clk or negedge rst_n) begin
@@ -63,8 +91,8 @@ module rx_trim_walk #(
           if (keep_going) begin
             down  <= step_down;
             phase <= WALK;
-            if (step_down ? code == -8'sd127 : code == 8'sd127) phase <= RAIL;
-            else code <= step_down ? code - 8'sd1 : code + 8'sd1;
+            if (step_down ? at_bottom : at_top) phase <= RAIL;
+            else code <= step_down ? code_down : code_up;
           end else begin
             found <= code;
             code  <= 8'(below);
@@ -73,13 +101,13 @@ module rx_trim_walk #(
         end
 
         CHECK_LOW: begin
-          low_ok <= ones <= 5'(16 - UNANIMOUS);
+          low_ok <= low_clear;
           code   <= 8'(above);
           phase  <= CHECK_HIGH;
         end
 
         CHECK_HIGH: begin
-          if (low_ok && ones >= 5'(UNANIMOUS)) begin
+          if (low_ok && high_clear) begin
             code  <= found;
             phase <= DONE;
           end else if (retries == 2'(RETRIES)) begin
