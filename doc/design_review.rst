@@ -4,7 +4,7 @@ Design review
 The plan of the lane was reviewed before any circuit was designed. The reviewers had the requirements and the
 plan only, worked concrete cases through it by hand, and reported the faults that they could show. The plan
 was then fixed. A second reading of the plan added the cases C1 to C3, and a reading of the first landed lane
-added D1 to D5 and E1 to E5. The table keeps each finding, its severity, the fix, and the test or run that now
+added D1 to D5 and E1 to E5, and the drawn cell, the flow and the deck tests added F1 to F4. The table keeps each finding, its severity, the fix, and the test or run that now
 covers it. "The CI run" is the clean-clone ``.ci/run`` named in the README's results, and its transistor
 figures are on the extracted ``slice`` wherever a bench holds it.
 
@@ -36,7 +36,7 @@ Findings
      - blocking
      - The odd SR latch outputs are retimed by a ``dff`` on ``ck_e``, outside the tap loop, and one divider on
        ``ck_o`` samples all four streams.
-     - Rows ``demux_margin`` and ``demux_order`` at ss and ff (432 ps at ss and 514 ps at ff, no word out of order, CI run). The
+     - Rows ``demux_margin`` and ``demux_order`` at ss and ff (433 ps at ss and 514 ps at ff, no word out of order, CI run). The
        order check now leaves out the first word, which one divider start phase fills with the state before
        the pattern. The lane's own compare and the logic's checker check the pairing at every corner.
    * - R3
@@ -46,7 +46,7 @@ Findings
      - Seven magnitude bits and sign, step 2 to 4 mV and range at least 300 mV at the summer input at every
        corner. A threshold at the end of the range sets ``lvl_sat`` and is never kept as the largest.
      - Rows ``trim_step`` and ``trim_range`` on the drawn cell's trim DAC against the schematic one (CI run;
-       the step near code 0 is unsettled on the extraction, see the design failures). The ``offset`` bench no
+       2.84, 3.75 and 2.38 mV at tt, ss and ff after F1). The ``offset`` bench no
        longer searches the range, so the margin over the data level is the trim bench's range less a sample's
        raw offset. The logic case ``level_saturates`` checks ``lvl_sat`` and that the saturated code is not
        kept.
@@ -55,9 +55,9 @@ Findings
      - serious
      - Summer pole at least 3.2 GHz at ss, the SR latch budgeted as two gates, the slicer at a 20 mV input:
        525 ps against 610 ps.
-     - Row ``tap_loop_ss`` on two extracted ``slice`` cells (510 ps against 409 ps on the schematic), with
-       ``tap_loop_step_ss`` (368 mV) so that a loop whose decision never flips cannot pass,
-       ``tap_loop_ss_cold`` (512 ps at −40 °C) and ``tap_loop_slack_ss`` (116 ps to the next ``ck_e`` edge),
+     - Row ``tap_loop_ss`` on two extracted ``slice`` cells (502 ps), with
+       ``tap_loop_step_ss`` (342 mV) so that a loop whose decision never flips cannot pass,
+       ``tap_loop_ss_cold`` (495 ps at −40 °C) and ``tap_loop_slack_ss`` (125 ps to the next ``ck_e`` edge),
        CI run.
    * - R5
      - Offset trimmed at one boost code and the lane run at another leaves about 3 mV after trim.
@@ -65,8 +65,8 @@ Findings
      - Trim at each of the four boost codes and keep four sets.
      - The model scales the CTLE's offset with its DC gain at each code. The logic case ``normal_training``
        adds slicer and CTLE offsets and checks each code's four trims against a bisection on the model and that
-       the kept code's own set is on the pins. ``offset_trimmed`` is missed on the extracted cell (13.75 mV in
-       one of 60 samples, CI run, pending); it was 5.81 mV worst on the schematic.
+       the kept code's own set is on the pins. ``offset_trimmed`` is 3.25 mV worst over 60 samples on the
+       extracted cell (CI run), after F1.
    * - R6
      - The input short cannot null a live or held input, so the trim follows the data and ends without a flag.
      - serious
@@ -156,9 +156,9 @@ Findings
      - serious
      - Offset samples sharing every transient, the DFE lane as its own bench, the idle run as a make target,
        CI under 60 minutes.
-     - The CI run took 64 minutes with the extracted cell, over the 60 allowed (``ci_time`` on the pending list). An
-       offset sample on the extraction took 2.2 minutes of wall time on average at ff, over the plan's 90 s
-       (``offset_cost``). The idle run is not built (``idle``).
+     - The CI run took 80 minutes with the extracted cell and the flow, over the 60 allowed (``ci_time`` on the
+       pending list). An offset sample on the extraction took 94 s of wall time on average at ff, over the plan's
+       90 s (``offset_cost``). The idle run is a recorded make target (``make idle``).
    * - E2
      - The tap loop bench is built from leaves, so the drawn cell would never enter it, and its window
        ignores duty cycle and skew.
@@ -166,7 +166,7 @@ Findings
      - The loop bench on two ``slice`` instances, with the ``ck_o`` to ``ck_e`` interval measured in the same run.
      - ``benches/tap_loop.sp`` builds both halves as in the lane on two ``slice`` cells, with the divider on
        ``ck_o``. Rows ``tap_loop_slack_ss`` (the loop against the measured 627 ps window), ``clk_duty_e``,
-       ``clk_duty_o`` (49.6 to 50.5 %) and ``clk_skew`` (−1.8 to −1.4 ps) at tt, ss and ff, CI run.
+       ``clk_duty_o`` (49.3 to 50.2 %) and ``clk_skew`` (−2.1 to −1.4 ps) at tt, ss and ff, CI run.
    * - E3
      - A live or held far end during the trim leaves a silent wrong trim.
      - serious
@@ -178,8 +178,8 @@ Findings
      - The DFE lane row could not fail, because the lane is error-free at boost 0 with taps 0 to 12.
      - serious
      - The DFE bench also prints its model error and the trained tap against round(h1 / step).
-     - ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss``: h1 of 54.8 mV and a step of 5.72 mV give
-       an ideal tap of 10, and the trained taps miss it by up to 3 steps (CI run). A planted LMS sign
+     - ``dfe_model_agreement_ss`` and ``dfe_tap_error_ss``: h1 of 53.4 mV and a step of 5.72 mV give
+       an ideal tap of 9, and the trained taps miss it by up to 3 steps (CI run). A planted LMS sign
        slip ends the taps at −31 in the logic bench.
    * - E5
      - One leaf file cannot be both drawn and schematic, because LVS refuses the wire loads.
@@ -191,6 +191,36 @@ Findings
        fit's decks. The ``ctle`` and ``input`` benches carry those of the CTLE and summer outputs, and the
        generated ``demux.sp`` those of the slicer outputs. The error trim DACs' ``sig`` and ``dump`` nodes
        carry static currents only and have no estimate.
+   * - F1
+     - The drawn slicer keeps 13 to 17 mV of its last decision at ss, so a trim walk can stop 12 to 14 mV off
+       and the step near code 0 reads 1.6 to 4.5 mV.
+     - blocking
+     - Precharge devices twice as wide (2.8 µm on the latch nodes, 2 µm on the pair drains) for the 7.4 fF of
+       wiring that each of those nodes carries in the drawn cell.
+     - ``offset_trimmed`` and ``offset_trimmed_drawn`` over the 60 locked samples and ``trim_step`` at tt,
+       ss and ff on the extraction (CI run); the tap-1 loop rows at ss hold with the added clock load.
+   * - F2
+     - ``rx_digital`` misses setup by 5.9 ns at the slow corner, because the adaptation, the error-slicer
+       codes, the select and the trim walk chain wide adds and compares in one 5 ns cycle.
+     - blocking
+     - Those paths registered, adding one to three clocks where the settle count already waits out every
+       change. Adds and compares of 10 to 22 bits in one cycle remain.
+     - The ``flow`` bench (``flow_setup_slack`` pending with its figure, CI run); the logic bench's 11 cases
+       with the added latency.
+   * - F3
+     - Four deck measurements print a figure for a broken input (the sweep's end as the CTLE corner, a 10¹² ps
+       demultiplexer margin, −4 order errors), so a dead stage could pass.
+     - serious
+     - Each prints nothing when its input never crosses or its clock is missing.
+     - ``tests/test_decks.py`` and ``tests/test_search_decks.py`` run every deck's own measurement against
+       stand-in circuits with known answers, broken inputs and both orders of every worst pick.
+   * - F4
+     - The wake row rests on the model alone, and the model's wake waits for every bias current within 1 %.
+     - minor
+     - A recorded transistor run of idle (``make idle``).
+     - ``tests/cases/idle_tt.json``: 10 word clocks to the first error-free word after 1 µs of idle at tt on
+       the extracted cell, against 28 from the model; made before F1's change and not rerun since
+       (``idle_rerun`` on the pending list).
 
 Checked and found sound in the first review: return loss with a 20 % termination spread, CTLE and summer
 headroom at ss, boost at ss under a constant-gm bias, the tap range, the 2.5 ns word interface, bias wake, the

@@ -235,22 +235,36 @@ Trim step read across two different slicers
    lie 6.5 to 7.6 mV apart, and the step read 5.2 to 6.7 mV against the 2 to 4 mV row. Every figure now
    refers each slicer's threshold to its own code 0, which gives 2.26 mV at ff.
 
-Trim threshold near code 0 unsettled on the extracted cell (open)
-   On the extracted cell the threshold at the smallest trim codes depends on the run's history. In four
-   copies of the trim deck at tt that differed only in the clock tilt and in reading the second or third
-   decision, the step between code 0 and code 1 of the drawn slicer read 4.5 and 1.6 mV with and without
-   the tilt on the second decision, and 1.6 and 4.2 mV on the third, while the full-span mean stayed
-   between 3.2 and 3.4 mV. In the clean-clone CI run of commit bec5e7e, two of 60 offset samples at
-   ss moved their threshold by about 10.5 mV for one code next to code 0 and ended outside the 8 mV residual
-   windows. The cause was not isolated. The likeliest is the trim DAC's ``sig`` node, which carries 30 fF
-   in the drawn cell against the 3 fF estimate and, at codes ±1, only the one-unit bit current, so slicer
-   kickback coupled onto it recovers over nanoseconds. The residual windows are now 16 mV wide, so such a
-   sample gives a figure. A standing current in ``sig`` or a smaller node is the fix to try.
+Drawn slicer kept its last decision
+   On the extracted cell the threshold at the smallest trim codes depended on the run's history, so two of
+   60 offset samples at ss trimmed to 12.25 and 13.75 mV and the trim step read 4.21 mV at tt. The trim DAC
+   was suspected first and cleared: removing the 30 fF of wiring on its ``sig`` node changed no decision, and
+   a standing 8 µA in ``sig`` or 1 pF on ``trp`` and ``trn`` left 11.4 and 11.3 mV of the effect. The cause
+   was the slicer's precharge. In the drawn cell the latch nodes and the input pair's drains each carry about
+   7.4 fF of wiring, and the 1.4 µm and 1 µm precharge devices did not restore them in the 0.55 ns low phase
+   at ss. With the operating point's latch state forced each way, the next threshold moved by 13.0 and
+   17.4 mV in two samples at ss, against 0.8 mV for the schematic slicer. The four precharge devices are now
+   twice as wide. In ``signoff sim`` runs on the redrawn cell the trimmed offset was at most 3.25 mV (ss
+   samples 1 to 10, tt and ff samples 1 to 6), the trim step 2.38 to 3.75 mV, and the tap-1 loop at ss
+   502 ps against 510 ps before.
+
+Tap-loop deck ended before its read
+   The wider precharge gates load the clock, and at ss and −40 °C the ``ck_o`` edge came 9 ps later, so
+   the tap step's read 1.15 ns after it fell past the end of the transient and the row got no figure. The
+   transient now runs to 5.4 ns. A copy of the deck run that long gave 493 ps and 134 ps of slack there.
 
 Generated demultiplexer deck out of step with its generator
    Adding the slicer output wire loads to ``benches/demux_deck.py`` showed that the committed ``demux.sp``
    had been mended by hand (the first word left out of the order check) and its generator had not. The
    generator now writes the mended deck, and a test compares the committed deck with a fresh one.
+
+Deck measurements that printed figures for broken inputs
+   Known-answer tests of each deck's measurement against stand-in circuits (``tests/test_decks.py`` and
+   ``tests/test_search_decks.py``) found four that printed a figure where they had to fail. The CTLE deck
+   gave the sweep's end (30 GHz) as the −3 dB corner of a response that never fell 3 dB, the demultiplexer
+   deck kept its initial 1 s margin (printed as 10¹² ps) for a stage whose input or clock never crossed, and
+   without a word clock it printed −4 order errors a stream. Each now prints no figure in those cases, and
+   the ss runs of both decks printed the same figures as before.
 
 Lane bench
 ----------
@@ -283,3 +297,32 @@ Held far end left a permanent offset
    The first model ended every pulse at a fixed length, so a far end holding its last bit left 11 to 20 mV of
    offset that never decayed, and the logic trimmed about 7 codes off. The model now carries the board
    capacitors as a slow state that decays with the short's time constant (about 9 µs).
+
+Model fit at ff dominated by the summer transfer
+   The model bench took about 10 minutes at ff against 4 at tt and ss, and 18 minutes under a heavier load.
+   Seven of them were the front end's dc sweep. At ff and −40 °C nearly every point of the sweep falls back
+   to gmin stepping, and the CTLE and bias alone do the same, while at 27 °C they do not. A 10 MΩ shunt on
+   every node stops it (tried in a copy only), so the likely cause is CTLE nodes of very high impedance at
+   dc, such as the switched capacitors' inner plates behind off switches in the cold. The sweep now runs in
+   a deck of its own on KLU, which gave the same transfer to 10⁻¹³ V in 6 CPU minutes, where the old deck,
+   stopped after about 80 of its 121 points, was on course for about 13 under the same load.
+
+Logic
+-----
+
+Setup missed by 6 ns at the slow corner
+   The first routed run of ``rx_digital`` through the stock flow was clean and met hold, but setup missed
+   by 5.945 ns at ss (1.60 V, 100 °C) on about 400 endpoints, and the synthesised netlist already missed by
+   6.1 ns with ideal clocks. The adaptation's accumulators, window sums and mean compares, the error
+   slicers' codes (trim minus threshold through a four-way mux), the best-of-four select and the trim walk's
+   vote flags each chained two to four wide adds or compares in one 5 ns cycle, and at ss every add is a
+   ripple chain of about 0.65 to 1 ns a bit. Those paths were then registered: the accumulators carry their
+   rounding bias so that rounding is a shift, the window close takes three clocks, the error codes and the
+   select are computed in slices a clock apart, and the walk's flags and the count limits are registers.
+   The synthesised netlist then missed by 2.0 ns (−6.1 before), and the logic bench passed all 11 cases.
+   The remaining paths are 10- to 22-bit adds and compares in one cycle and the register read mux.
+
+Flow far slower than planned
+   The plan gave the flow bench 8 minutes. The first full run took 43 minutes on two cores, about 20 of them
+   in detailed routing and several in timing repair of the failing endpoints, for 7,246 cells after
+   synthesis. The bench has a 90-minute time-out.

@@ -1,0 +1,369 @@
+grorx receiver lane
+===================
+
+grorx is one receiver lane in SKY130 for a lossy board channel at 1.6 Gb/s NRZ. A CML input stage gives the
+100 Ω differential termination and a continuous-time equaliser with four boost codes. A half-rate one-tap
+decision-feedback equaliser follows, with even and odd summers, four StrongARM slicers (data and error in each
+half), each with its own trim DAC, and SR latches. Transistor 1:4 demultiplexers give eight data and eight
+error decisions on a 200 MHz word clock, and the logic ``rx_digital`` builds a 16-bit word at 100 MHz. The
+logic trims every slicer, adapts the tap and the error threshold and picks the boost code by itself, and holds
+the trained codes through idle.
+
+The analog lane runs on the kit's 1.8 V devices. The even summer, its tap DAC, its data slicer and that
+slicer's trim DAC form the drawn cell ``slice``, used for both halves. Every other block is a schematic with
+estimated wire loads.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply ``vdd``
+     - 1.71 to 1.89 V
+     - 1.8 V ±5 %, one supply for the lane, the logic's cells on their own 1.8 V rail
+   * - Temperature
+     - −40 to 105 °C
+     - junction
+   * - Data rate
+     - 1.6 Gb/s NRZ
+     - half-rate sampling on an 800 MHz clock
+   * - Data input
+     - 100 Ω differential, coupled by 100 nF on the board
+     - the benches launch 800 mVppd PRBS7 from a 100 Ω source with 60 ps edges through the project's own
+       channel model (14.0 dB loss at 800 MHz)
+   * - Clock input ``ckp``, ``ckn``
+     - 800 MHz differential, coupled by 100 nF
+     - 800 mVppd from a 100 Ω source with 60 ps edges, phase set by the host
+   * - Word clock
+     - 200 MHz from the lane's divider
+     - clocks ``rx_digital``; it keeps running in idle
+
+No compliance with a standard is claimed.
+
+Lane pins
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``rxp``, ``rxn``
+     - in
+     - data input at the pads, with pad and ESD
+   * - ``ckp``, ``ckn``
+     - in
+     - 800 MHz clock input
+   * - ``en``
+     - in
+     - bias enable (``bias_en`` of the logic); low in idle
+   * - ``b0``, ``b1``
+     - in
+     - CTLE boost code
+   * - ``short``
+     - in
+     - shorts the CTLE input pair for the offset trim
+   * - ``te0`` to ``te4``, ``tes``; ``to0`` to ``to4``, ``tos``
+     - in
+     - tap-1 codes of the even and odd halves, magnitude and sign
+   * - ``cde*``, ``cee*``, ``cdo*``, ``ceo*``
+     - in
+     - trim codes of the data and error slicers of each half, seven magnitude bits and sign (``*s``)
+   * - ``d0`` to ``d7``, ``e0`` to ``e7``
+     - out
+     - data and error decisions, four of each half, change after the falling edge of ``ck200``
+   * - ``ck200``, ``ck200b``
+     - out
+     - 200 MHz word clock and its complement
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V and ground
+
+Logic ports
+-----------
+
+``rx_digital`` runs on the 200 MHz word clock alone. Reset is asynchronous and is released on the word clock
+through two flip-flops, and every output is 0 or 1 from the assertion of reset on. Every code pin is sign and
+magnitude. Inside the logic and in the registers, codes are two's complement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 46
+
+   * - port
+     - width
+     - direction
+     - function
+   * - ``clk``
+     - 1
+     - in
+     - 200 MHz word clock
+   * - ``rst_n``
+     - 1
+     - in
+     - asynchronous reset, low true
+   * - ``data``, ``err``
+     - 8 each
+     - in
+     - decisions of the data and error slicers, captured on the rising edge
+   * - ``word``
+     - 16
+     - out
+     - received bits, oldest in bit 0
+   * - ``word_valid``
+     - 1
+     - out
+     - high for one clock as each ``word`` is given
+   * - ``bias_en``
+     - 1
+     - out
+     - lane bias, low before the first start and in idle
+   * - ``short``
+     - 1
+     - out
+     - input short, asserted through the coupling wait and the trim
+   * - ``boost``
+     - 2
+     - out
+     - CTLE boost code
+   * - ``tap_e``, ``tap_o``
+     - 6 each
+     - out
+     - tap-1 codes, sign in bit 5
+   * - ``trim_de``, ``trim_ee``, ``trim_do``, ``trim_eo``
+     - 8 each
+     - out
+     - trim codes of the four slicers, sign in bit 7
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - 6, 16, 1
+     - in
+     - register port, written on the rising edge
+   * - ``reg_rdata``
+     - 16
+     - out
+     - contents of ``reg_addr`` as it was at the last rising edge
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 10 46
+
+   * - address
+     - name
+     - access
+     - reset
+     - contents
+   * - 0x00
+     - ``ctrl``
+     - rw
+     - 0
+     - bit 0 ``start`` (reads 0), 1 ``idle``, 2 ``manual``, 3 ``data_present``, 4 ``check_restart`` (reads 0)
+   * - 0x01
+     - ``status``
+     - r
+     - 0
+     - bits 3:0 state, 4 ``trim_done``, 5 ``trained``, 6 ``cal_fail``, 8:7 ``cal_slicer``, 9 ``trim_timeout``, 10 ``data_timeout``, 11 ``lms_timeout``, 12 ``level_timeout``, 13 checker locked, 15:14 kept boost code
+   * - 0x02
+     - ``status2``
+     - r
+     - 0
+     - bit b is ``lvl_sat`` of boost code b, bits 3:0
+   * - 0x03
+     - ``couple_wait``
+     - rw
+     - 12,000
+     - coupling wait in word clocks (60 µs)
+   * - 0x04
+     - ``settle``
+     - rw
+     - 8
+     - settle count in word clocks, bits 7:0
+   * - 0x05
+     - ``data_wait``
+     - rw
+     - 4,096
+     - data time-out in units of 64 word clocks
+   * - 0x06, 0x07
+     - ``check_errors``
+     - r
+     - 0
+     - checker error count, low and high half
+   * - 0x08, 0x09
+     - ``check_bits``
+     - r
+     - 0
+     - bits checked, low and high half
+   * - 0x10 to 0x16
+     - manual codes
+     - rw
+     - 0
+     - boost, ``tap_e``, ``tap_o``, ``trim_de``, ``trim_ee``, ``trim_do``, ``trim_eo``
+   * - 0x18 to 0x1E
+     - pin codes
+     - r
+     - 0
+     - the codes on the pins, same order
+   * - 0x20 + 8 × b + n
+     - trained codes of boost code b
+     - r
+     - 0
+     - n = 0 to 3 trims ``de``, ``ee``, ``do``, ``eo``, 4 ``tap_e``, 5 ``tap_o``, 6 median level, 7 data level
+
+Codes read back sign-extended to 16 bits. Levels are in sixteenths of a trim DAC step. A manual tap of −32 or
+trim of −128 is taken as −31 or −127. State codes are 0 ``off``, 1 ``couple``, 2 ``trim``, 3 ``wait_data``,
+4 ``adapt``, 5 ``select``, 6 ``run`` and 7 ``fail``. Slicers are numbered 0 ``de``, 1 ``ee``, 2 ``do`` and
+3 ``eo``.
+
+Idle and wake
+-------------
+
+Writing ``idle`` drops ``bias_en``, which turns off every tail current of the data path, and holds every
+trained code. The 800 MHz clock, the clock buffer, the divider and the demultiplexers have no bias and keep
+running, so the word clock and ``rx_digital`` keep running in idle and the checker keeps time with the far
+end. Leaving idle needs no retraining. The lane draws 1.68 mA in idle and 7.5 mA running at tt (transistor
+idle run below).
+
+Two figures cover the wake. The specification's row is the model's: the bias wake time is taken from a
+transistor step of ``bias.en`` with every consumer attached, and the logic, trained on the model, counts
+the word clocks from leaving idle to the first error-free word. The transistor idle run (``make idle``) is
+its witness. It runs the whole lane at tt with the extracted cell and the codes that the logic trained on
+the model, holds ``en`` low for 1,005 ns with data and clock running, and counts the word clocks from the
+rise of ``en`` to the first word from which every later word is error-free.
+
+Characteristics
+---------------
+
+Every figure below comes from one run, the clean-clone ``.ci/run`` of commit 10b73fb (``signoff run`` on
+``signoff/grorx.toml`` and ``signoff/slice.toml``), unless its row names a recorded make target. Source
+names what was simulated: the bit-level model, schematics, or the extracted netlist of the drawn ``slice``
+(both lane halves) with the other blocks as schematics. ngspice's devices make no noise in a transient, so
+a transistor run gives the bits it checked and no error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 26 22
+
+   * - Parameter
+     - Condition
+     - Value
+     - Source
+   * - PRBS7 bit errors, transistor lane
+     - tt, ss, ff, trained codes
+     - 0 in 272 bits at each corner (296 by the bench's own compare)
+     - extracted
+   * - PRBS7 bit errors, lane at boost code 0
+     - ss, tap trained at that code
+     - 0 in 272 bits; taps 12 and 12 against round(h1 / step) = 9; model eye within 6.6 %
+     - extracted
+   * - Bits simulated in the idle run
+     - tt, ``make idle``
+     - 160 before idle and 512 after the wake, 0 errors
+     - extracted, cell before the slicer precharge change
+   * - Inner eye at the even summer output
+     - tt, ss, ff
+     - 451, 520 and 386 mV; 0.93, 0.91 and 0.92 UI
+     - extracted
+   * - Energy per bit, lane supply, clock buffers included
+     - 1.6 Gb/s, tt, ss, ff
+     - 8.63, 7.99 and 9.29 pJ/bit
+     - extracted
+   * - Model eye against the transistor lane
+     - tt, ss, ff
+     - 5.9, 6.2 and 9.3 %
+     - model and extracted
+   * - CTLE boost at 800 MHz over DC
+     - ss, codes 0 to 3
+     - 2.94, 5.25, 8.06 and 10.13 dB (9.93 dB at code 3 and −40 °C)
+     - schematic, loaded by the extracted cell
+   * - CTLE DC gain
+     - ss, codes 0 and 3
+     - 1.69 and −2.50 dB
+     - schematic, loaded by the extracted cell
+   * - Differential return loss to 800 MHz, pad and ESD included
+     - tt, ss, ff
+     - 25.8, 20.0 and 20.8 dB
+     - schematic, loaded by the extracted cell
+   * - Raw slicer offset at the summer input, σ over 20 mismatch samples
+     - tt, ss, ff
+     - drawn data slicer 10.2, 9.5 and 10.0 mV, schematic error slicer 7.9, 7.9 and 7.8 mV
+     - extracted and schematic
+   * - Raw slicer offset, worst of either slicer
+     - 20 samples at each of tt, ss, ff
+     - 25, 23 and 29 mV
+     - extracted and schematic
+   * - Trimmed offset, worst of either slicer
+     - 20 samples at each of tt, ss, ff
+     - 3.25, 3.25 and 2.25 mV (limit 10, stretch 6)
+     - extracted and schematic
+   * - Trimmed offset, mean and σ
+     - 20 samples at each of tt, ss, ff
+     - 2.40 and 0.45, 2.50 and 0.49, 1.88 and 0.35 mV
+     - extracted and schematic
+   * - Trim DAC step and range at the summer input
+     - tt, ss, ff
+     - 2.84, 3.75 and 2.38 mV; 404, 490 and 334 mV each way
+     - extracted and schematic
+   * - Tap-1 loop, ``ck_o`` edge to 90 % of the tap step
+     - tt, ss, ff (ss at −40 °C)
+     - 390, 502 and 305 ps (495 ps), against a 627 ps interval to the next ``ck_e`` edge
+     - extracted
+   * - Slicer clock duty cycle and skew
+     - tt, ss, ff
+     - 49.3 to 50.2 %, −2.1 to −1.4 ps
+     - schematic clock buffer, loaded by the extracted cell
+   * - Demultiplexer sampling margin
+     - ss, ff
+     - 433 and 514 ps, no word out of order
+     - schematic
+   * - Wake, word clocks from leaving idle to error-free words
+     - tt, ss, ff
+     - 29, 33 and 25 (limit 64)
+     - model, bias wake from transistors (111, 131 and 97 ns)
+   * - Wake, transistor witness
+     - tt, en low for 1,005 ns, ``make idle``
+     - 10 word clocks
+     - extracted, cell before the slicer precharge change
+   * - Long-run eye width and voltage margin
+     - 10⁶ bits a point, tt, ss, ff, ``make longrun``
+     - 0 errors at the trained point at each corner; width 0.77, 0.75 and 0.79 UI with no error (0.71, 0.68 and 0.72 UI at an estimated 10⁻¹²); voltage margin 226, 257 and 200 mV (212, 242 and 190 mV at 10⁻¹²)
+     - model, 10 ps rms jitter assumed
+   * - Logic bench
+     - Icarus around the model at tt
+     - 0 failures in 11 cases, 0 unknown output bits after reset
+     - RTL
+   * - Logic setup and hold slack, slow and fast corners, 5 % derate
+     - ss 1.60 V 100 °C, ff 1.95 V −40 °C
+     - setup −1.492 ns at ss (missed) and +1.688 ns at ff; hold +0.272 and +0.109 ns
+     - routed layout, stock flow
+   * - Logic detailed-route violations, cell area, power
+     - 200 MHz word clock
+     - 0 violations; 94,518 µm² of cells; 46.0 mW at ff with the flow's default switching activity
+     - routed layout, stock flow
+   * - ``slice`` drawn cell
+     - DRC, LVS
+     - no violation in Magic or KLayout, LVS match, 11,010 µm², 1,126 fF of extracted wiring
+     - layout
+
+Known limits
+------------
+
+- Setup slack of ``rx_digital`` at the slow corner is negative (see above), so the logic as routed does not
+  run at 200 MHz at ss, 1.60 V and 100 °C. Its long paths are wide adds and compares in one cycle.
+- A transistor run of 272 bits proves no low error rate. Error rates come only from the model and are
+  estimates, with the noise and jitter that the long-run record states.
+- The transistor idle run was made on the drawn cell before its slicer precharge was doubled and has not
+  been rerun.
+- The crossed corners (``make crossed``) were last recorded before the slicer change, and the trim step at
+  ff devices with high resistor and capacitor values was 1.98 mV there, under the 2 mV floor.
+- The clock phase is set by the bench from a transistor pulse response. The lane has no clock recovery,
+  and the long runs put the trained sampling point about 40 ps late of the eye's centre.
+- The channel is the project's own model, and no compliance with a standard is claimed.

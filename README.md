@@ -21,37 +21,49 @@ at each corner, and the transistor lane then runs on the codes that it found.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` in a clean clone of commit bbded27 with an empty HOME, which
+Every figure below comes from one run, `.ci/run` in a clean clone of commit 10b73fb with an empty HOME, which
 runs `signoff run` on `signoff/grorx.toml` and `signoff/slice.toml` side by side
 (`build/signoff/grorx/spec/table.md` and `build/signoff/slice/spec/table.md` hold the whole tables). Both
 halves of the lane, the tap loop, the offset, trim, CTLE and input benches and the model fit simulate the
 extracted netlist of `slice`, the drawn cell; the other blocks are schematics with estimated wire loads. The
 lane's codes are the ones that `rx_digital` found on the bit-level model at the same corner, with the model
-fitted from block simulations of that run.
+fitted from block simulations of that run. `signoff/slice.toml` ended in SIGNOFF PASS and
+`signoff/grorx.toml` in SIGNOFF OPEN, with 34 of its 35 rows met and `flow_setup_slack` on the pending list. `signoff` is the project's sign-off tool, and only a run whose last line is SIGNOFF PASS is signed off. The datasheet (`doc/datasheet.rst`) gives every figure with its source.
 
 | row | limit | figure | source |
 |---|---|---|---|
 | `prbs_tt`, PRBS7 errors at tt | 0 | 0 errors, 272 bits checked by the logic's PRBS7 checker (296 by the bench's own compare) | extracted `slice` |
 | `prbs_bits_tt` | ≥ 254 bits | 272 | extracted `slice` |
 | `prbs_corners`, PRBS7 errors at every corner | 0, extracted | 0 errors in 272 bits at each of tt, ss and ff | extracted `slice` |
-| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | 535 mV | extracted `slice` |
-| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | 0.89 UI | extracted `slice` |
-| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.58 pJ/bit | extracted `slice` |
-| `model_agreement`, model eye against the lane | ≤ 20 % | 6.2, 2.4 and 10.2 % at tt, ss and ff | model against extracted `slice` |
+| `eye_height_ss`, inner eye at the even summer output | ≥ 60 mV at ss, extracted | 520 mV | extracted `slice` |
+| `eye_width_ss` | ≥ 0.4 UI at ss, extracted | 0.91 UI | extracted `slice` |
+| `energy_tt` (stretch ≤ 18) | ≤ 26 pJ/bit | 8.63 pJ/bit | extracted `slice` |
+| `model_agreement`, model eye against the lane | ≤ 20 % | 5.9, 6.2 and 9.3 % at tt, ss and ff | model against extracted `slice` |
 | `ctle_boost_ss` | ≥ 7 dB | 10.13 dB | CTLE schematic, loaded by extracted `slice` |
 | `return_loss` | ≥ 12 dB | 19.97 dB, least of 25.81, 19.97 and 20.79 dB at tt, ss and ff | CTLE schematic, loaded by extracted `slice` |
-| `offset_trimmed` (stretch ≤ 6 mV) | ≤ 10 mV | **missed**: 13.75 mV in sample 10 and 12.25 mV in sample 5 at ss; every other sample of the 60 at most 5.75 mV (pending, see below) | extracted `slice` and schematic error slicer |
-| `offset_raw` (recorded) | none | sigma 12.0, 12.2 and 12.7 mV for the drawn data slicer and 9.3, 9.1 and 8.7 mV for the schematic error slicer at tt, ss and ff, worst 49 mV | extracted `slice` and schematic error slicer |
-| `offset_trimmed_drawn` (`signoff/slice.toml`) | ≤ 10 mV | **missed**: the same 60 samples and figures as `offset_trimmed` | extracted `slice` |
-| `wake`, word clocks from leaving idle to error-free words | ≤ 64 | 28, 32 and 26 at tt, ss and ff | model, bias wake from a transistor step of `bias.en` |
+| `offset_trimmed` (stretch ≤ 6 mV) | ≤ 10 mV | 3.25 mV, worst of 60 samples (tt, ss and ff), stretch met | extracted `slice` and schematic error slicer |
+| `offset_raw` (recorded) | none | sigma 10.2, 9.5 and 10.0 mV for the drawn data slicer and 7.9, 7.9 and 7.8 mV for the schematic error slicer at tt, ss and ff, worst 29 mV | extracted `slice` and schematic error slicer |
+| `offset_trimmed_drawn` (`signoff/slice.toml`) | ≤ 10 mV | 3.25 mV, the same 60 samples | extracted `slice` |
+| `wake`, word clocks from leaving idle to error-free words | ≤ 64 | 29, 33 and 25 at tt, ss and ff | model, bias wake from a transistor step of `bias.en` |
 | `logic_failures`, `logic_cases`, `logic_unknown_outputs` | 0, ≥ 6, 0 | 0 failures in 11 cases, 0 unknown output bits | Icarus, model at tt |
-| `slice` DRC, LVS | 0 errors, match | no violation in Magic's full rules or the kit's KLayout deck, 114 devices and 28 ports match | drawn `slice` |
-| `flow_*` | | not measured | pending: the flow script is not built |
+| `flow_setup_slack`, `flow_hold_slack` | ≥ 0 ns at slow and fast, 5 % derate | **setup missed**: −1.492 ns at slow, +1.688 ns at fast (pending); hold +0.272 and +0.109 ns | routed `rx_digital`, stock flow |
+| `flow_violations`, `flow_derate` | 0, ≥ 5 % | 0 violations, 5.00 % (read back from the timer's written SDC); 94,518 µm² of cells | routed `rx_digital` |
+| `slice` DRC, LVS | 0 errors, match | no violation in Magic's full rules or the kit's KLayout deck, LVS match, 11,010 µm², 1,126 fF of wiring | drawn `slice` |
 
 A 272-bit run proves no low error rate, and ngspice's devices make no noise in a transient. The model states
-its noise (about 0.8 mV rms of slicer noise and the front end's own from a `.noise` run, referred to the summer
-input) and no jitter. The lane's eye at tt, ss and ff is 450, 535 and 383 mV and the model's 478, 548 and 422 mV. The energy is 8.58, 7.93 and 9.21 pJ/bit. The sixteen capture flops of the logic sit on their own supply in the lane deck,
-so the energy counts the lane alone, clock buffers included.
+its noise (about 0.9 to 1.1 mV rms referred to the summer input, slicer and front end together) and no
+jitter. The lane's eye at tt, ss and ff is 451, 520 and 386 mV and the model's 478, 552 and 422 mV. The
+energy is 8.63, 7.99 and 9.29 pJ/bit. The sixteen capture flops of the logic sit on their own supply in the
+lane deck, so the energy counts the lane alone, clock buffers included. The routed logic draws
+46.0 mW at the fast corner at the 200 MHz word clock with the flow's default switching activity, beside the lane's 13.8 mW
+(8.63 pJ/bit at 1.6 Gb/s), and is not part of the energy row.
+
+Long runs on the model (`make longrun`, 10⁶ bits a point with the trained codes, each corner's fitted noise
+and 10 ps rms of jitter assumed) give an eye 0.77, 0.75 and 0.79 UI wide with no error in 10⁶ bits at tt, ss and ff (0.71, 0.68 and 0.72 UI at an estimated 10⁻¹² error rate) and a voltage margin of 226, 257 and 200 mV (212, 242 and 190 mV at 10⁻¹²), with 0 errors at the trained sampling point at every corner (`tests/cases/longrun.csv`, fits of the CI run). These are model estimates. The transistor idle run
+(`make idle`) woke in 10 word clocks at tt after 1,005 ns with `en` low, with 0 errors in 160 bits before
+idle and 512 after, on the cell as drawn before the slicer precharge was doubled.
+
+![bathtub](doc/bathtub.png)
 
 ![eye at tt](doc/eye_tt.png)
 
@@ -59,55 +71,50 @@ The plan's own budgets are rows of `signoff/grorx.toml` beside the specification
 
 | row | limit | figure | source |
 |---|---|---|---|
-| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 510 ps (409 ps on the schematic) | two extracted `slice` cells |
-| `tap_loop_step_ss`, full tap step in that run | ≥ 150 mV | 368 mV | extracted |
-| `tap_loop_slack_ss`, `ck_o` to `ck_e` interval less the loop | ≥ 0 ps | 116 ps of a 627 ps interval | extracted |
-| `tap_loop_ss_cold`, tap-1 loop at ss and −40 °C | ≤ 560 ps | 512 ps | extracted |
-| `clk_duty_e`, `clk_duty_o`, clock duty cycle at the slicers | 47 to 53 % | 49.6 to 50.5 % at tt, ss and ff | clock buffer schematic, loaded by extracted `slice` |
-| `clk_skew`, `ck_o` against half a period after `ck_e` | ±15 ps | −1.8 to −1.4 ps | same |
+| `tap_loop_ss`, tap-1 loop at ss | ≤ 560 ps | 502 ps (390 and 305 ps at tt and ff) | two extracted `slice` cells |
+| `tap_loop_step_ss`, full tap step in that run | ≥ 150 mV | 342 mV | extracted |
+| `tap_loop_slack_ss`, `ck_o` to `ck_e` interval less the loop | ≥ 0 ps | 125 ps of a 627 ps interval | extracted |
+| `tap_loop_ss_cold`, tap-1 loop at ss and −40 °C | ≤ 560 ps | 495 ps | extracted |
+| `clk_duty_e`, `clk_duty_o`, clock duty cycle at the slicers | 47 to 53 % | 49.3 to 50.2 % at tt, ss and ff | clock buffer schematic, loaded by extracted `slice` |
+| `clk_skew`, `ck_o` against half a period after `ck_e` | ±15 ps | −2.1 to −1.4 ps | same |
 | `ctle_boost_ss_cold`, boost at ss and −40 °C | ≥ 7 dB | 9.93 dB | CTLE schematic |
 | `dfe_errors_ss`, `dfe_bits_ss`, lane at boost code 0 with its trained tap | 0, ≥ 254 | 0 errors in 272 bits | extracted `slice` |
-| `dfe_model_agreement_ss` | ≤ 20 % | 6.4 % | model against extracted `slice` |
-| `dfe_tap_error_ss`, trained tap against round(h1 / step) | ±3 steps | +3 (taps 11 and 13 against an ideal 10, from h1 of 54.8 mV and a 5.72 mV step) | extracted and model fit |
-| `trim_step`, trim step at the summer input | 2 to 4 mV | **missed**: 4.21 mV at tt, 3.08 at ss, 2.26 at ff (pending, see below) | drawn and schematic trim DACs |
-| `trim_range`, trim range each way at the summer input | ≥ 300 mV | 428 mV at tt, 552 at ss, 349 at ff | drawn and schematic trim DACs |
-| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 432 ps at ss, 514 ps at ff | schematic |
+| `dfe_model_agreement_ss` | ≤ 20 % | 6.6 % | model against extracted `slice` |
+| `dfe_tap_error_ss`, trained tap against round(h1 / step) | ±3 steps | +3 (taps 12 and 12 against an ideal 9, from h1 of 53.4 mV and a 5.72 mV step) | extracted and model fit |
+| `trim_step`, trim step at the summer input | 2 to 4 mV | 2.84 mV at tt, 3.75 at ss, 2.38 at ff | drawn and schematic trim DACs |
+| `trim_range`, trim range each way at the summer input | ≥ 300 mV | 404 mV at tt, 490 at ss, 334 at ff | drawn and schematic trim DACs |
+| `demux_margin`, demultiplexer sampling margin | ≥ 100 ps | 433 ps at ss, 514 ps at ff | schematic |
 | `demux_order`, words out of order | 0 | 0 at ss and ff | schematic |
 
 The four faults were each caught in the same run: a slipped CTLE boost decode fails `ctle_boost_ss`, a bias
 start-up device on the wrong node fails `wake` (the bias never restarts after idle), a sign slip in the LMS
 update fails `logic_failures`, and one wrong lane name in the summer's layout script fails the LVS of `slice`.
 
-### Open on the drawn cell
+### The drawn slicer's precharge
 
-Two rows met on the schematic are missed on the extraction and stand on `signoff/pending`. In two of 60
-offset samples at ss, one trim code next to code 0 moves the drawn data slicer's threshold by 15 to 17 mV
-against a step of about 3 mV, so the trim walk can stop 12 to 14 mV off. The trim bench shows the same
-unsettled step near code 0 (4.21 mV at tt, where copies of the deck read 1.6 to 4.5 mV with small changes of
-the clock's start, while the mean step over the whole range stays 3.2 to 3.4 mV at tt). The cause was not
-isolated. The likeliest is the trim DAC's `sig` node, which carries 30 fF in the drawn cell and, at codes ±1,
-only one unit of current, so slicer kickback coupled onto it recovers over nanoseconds. The drawn data slicer
-also has a raw offset sigma of about 12 mV against the plan's 10 mV and the error slicer's 9 mV. Its code-0
-threshold sits 3 to 8 mV from the schematic slicer's (trim bench), a systematic offset from the wiring
-that the trim removes.
+The first extraction of `slice` missed the trimmed offset (13.75 mV in one of 60 samples) and the trim
+step (4.21 mV at tt), because the drawn data slicer kept 13 to 17 mV of its last decision at ss. Its latch
+nodes and input-pair drains carry about 7.4 fF of wiring each, which the first precharge devices could not
+restore within the 0.55 ns low phase. The four precharge devices are now twice as wide (`doc/failures.rst`),
+the trimmed offset is 3.25 mV worst and the raw sigma of the drawn slicer fell from about 12 to 10 mV.
 
 ### Training at each corner
 
 The model bench prints, for each boost code, the median "1" level that the tap adaptation tracks, the inner
 level at which one "1" in sixteen falls below (the level that the logic compares) and the model's eye. Every
-corner keeps boost code 3. The median level varies little with boost (240 to 265 mV at tt), while the inner
+corner keeps boost code 3. The median level varies little with boost (240 to 270 mV at tt), while the inner
 level and the eye grow by about 40 % from code 0 to code 3, so the inner level separates the codes far
 better. The logic case `median_against_inner` covers a lane in which the median level favours code 0.
 
 | corner | boost code | median level (mV) | inner level (mV) | model eye (mV) |
 |---|---|---|---|---|
-| tt | 0, 1, 2, 3 | 246, 265, 240, 265 | 172, 211, 209, 250 | 295, 376, 390, 478 |
-| ss | 0, 1, 2, 3 | 282, 313, 287, 315 | 196, 261, 264, 286 | 340, 475, 505, 548 |
-| ff | 0, 1, 2, 3 | 246, 254, 218, 240 | 160, 192, 180, 219 | 269, 334, 328, 422 |
+| tt | 0, 1, 2, 3 | 245, 270, 240, 265 | 175, 207, 209, 250 | 297, 368, 390, 478 |
+| ss | 0, 1, 2, 3 | 277, 310, 287, 317 | 202, 256, 264, 285 | 351, 470, 505, 552 |
+| ff | 0, 1, 2, 3 | 243, 255, 218, 240 | 164, 192, 179, 219 | 278, 336, 323, 422 |
 
-Trained codes on the lane: boost 3 at every corner, taps (even, odd) of (−1, −1), (−1, −1) and (0, 0) at tt, ss
-and ff, data trims 0 and 1, and error slicers at −80, −80 and −84 (trim minus threshold). At boost code 0 and
-ss the taps are 11 and 13. These figures are from the model bench and the lane bench of the CI run (model
+Trained codes on the lane: boost 3 at every corner, taps (even, odd) of (−1, 0), (−2, −1) and (0, 0) at tt, ss
+and ff, data trims 0 and 1, and error slicers at −80 and −81, −80 and −81, and −85 and −86 (trim minus threshold). At boost code 0 and
+ss the taps are 12 and 12. These figures are from the model bench and the lane bench of the CI run (model
 fitted on the extracted cell). The model has no mismatch, so the trims that it trains do not carry the drawn
 slicer's systematic offset.
 
@@ -120,30 +127,32 @@ slicer's systematic offset.
 `tests/cases/crossed_corners.csv`. The bias reference did not start at ss and −40 °C and was mended (see
 `doc/failures.rst`), and the demultiplexer bench's order check was tied to one start phase of the divider and
 was mended. In the last record, 39 of its 40 rows pass. The trim step at ff devices with high res and cap is 1.98 mV
-against the 2 mV floor (`crossed_trim_ff_rc_high` on the pending list).
+against the 2 mV floor (`crossed_trim_ff_rc_high` on the pending list). The record predates the doubled slicer precharge and was not made again. A `signoff sim` run of the trim deck on the schematic at ss and −40 °C, also before that change, read a 17.2 mV step (`crossed_trim_ss_cold`), which was not explained.
 
 ### Benches and their cost
 
 CPU and wall time of each bench in the same full run, with both configurations side by side on 8 cores (six
-for `signoff/grorx.toml`, two for `signoff/slice.toml`), on the extracted cell. Wall times are read from the
-run folders' files. Every bench finished within half its time-out.
+for `signoff/grorx.toml`, two for `signoff/slice.toml`), on the extracted cell.
 
 | bench | corners | samples | CPU minutes a run | wall minutes a run | time-out |
 |---|---|---|---|---|---|
-| `lane` | tt, ss, ff | 1 | 21.2, 19.6, 32.5 | 21.3, 19.6, 32.6 | 75 |
-| `dfe` | ss | 1 | 19.1 | 19.1 | 75 |
-| `model` | tt, ss, ff | 1 | 3.8, 3.6, 10.0 | 3.9, 3.6, about 10 | 30 |
-| `logic` | none | 1 | 0.8 | 0.5 | 10 |
-| `offset` (each configuration) | tt, ss, ff | 20 each | not logged | 1.2, 0.9, 2.2 mean (1.6, 1.1, 2.9 most) | 30 |
-| `demux` | ss, ff | 1 | not logged | about 5 | 30 |
-| `trim` | tt, ss, ff | 1 | not logged | 4.0, 2.8, 2.5 | 30 |
-| `tap_loop` | tt, ss, ss at −40 °C, ff | 1 | not logged | 2.0, 2.1, 2.0, 3.3 | 30 |
-| `ctle`, `input` | ss (and ss at −40 °C), every corner | 1 | not logged | 1.3, 1.1; under 0.1 | 30 |
+| `lane` | tt, ss, ff | 1 | 26.4, 24.4, 38.2 | 26.5, 24.6, 38.5 | 75 |
+| `dfe` | ss | 1 | 21.8 | 21.9 | 75 |
+| `flow` | none | 1 | 73.5 (two threads) | 42.5 | 90 |
+| `model` | tt, ss, ff | 1 | 3.2, 2.9, 9.0 | 3.2, 3.0, 9.3 | 30 |
+| `logic` | none | 1 | not logged | 0.8 | 10 |
+| `offset` (each configuration) | tt, ss, ff | 20 each | not logged | 1.0, 0.8, 1.6 mean (1.2, 0.9, 2.2 most) | 30 |
+| `demux` | ss, ff | 1 | not logged | 5.1, 5.4 | 30 |
+| `trim` | tt, ss, ff | 1 | not logged | 5.2, 3.2, 7.4 | 30 |
+| `tap_loop` | tt, ss, ss at −40 °C, ff | 1 | not logged | 2.2, 2.1, 2.7, 3.9 | 30 |
+| `ctle`, `input` | ss (and ss at −40 °C), every corner | 1 | not logged | 1.5, 1.4; under 0.3 | 30 |
 
-The whole CI run took 64 minutes of wall time, against the plan's 30 and the 60 that the drawn cell's work allows (`ci_time` on the pending list). The drawn cell's 60 offset samples end within about 45 minutes on two cores; the DFE bench starts only after the offset samples of `signoff/grorx.toml`, because signoff starts runs in the order of the rows, and the planted bias fault then runs the model bench again, about 10 minutes at ff. The command benches print their own CPU seconds. The decks' CPU time is not logged; each runs on
-one thread with a core of its own, and in `signoff sim` runs of the tap-loop deck its CPU time was within
-1 % of its wall time. An offset sample on the extraction took 58 CPU seconds at tt and 107 at ff with 23
-transients in such runs, and takes two more transients now.
+The whole CI run took 80 minutes of wall time and 387 CPU minutes, against the plan's 30 and the 60 allowed
+(`ci_time` on the pending list). The lane at ff took 38.5 minutes, just over half of its time-out. The flow
+bench starts only after the offset samples and the model fits, about 25 minutes in, because signoff starts
+runs in the order of the rows, and the planted faults (10 minutes, the bias fault refitting the model) start
+only after it. The command benches print their own CPU seconds. The decks' CPU time is not logged; each
+runs on one thread, and the wall times above are read from the run folders' files.
 
 ## rx_digital
 
@@ -155,20 +164,7 @@ The word is built in time order, oldest bit in `word[0]`: each word clock adds `
 `data[5]`, `data[1]`, `data[6]`, `data[2]`, `data[7]`, `data[3]`, and `word_valid` is high for one clock in
 two. There is no framing, so the word boundary falls where the reset left it.
 
-| port | width | direction | function |
-|---|---|---|---|
-| `clk` | 1 | in | 200 MHz word clock |
-| `rst_n` | 1 | in | asynchronous reset, low true |
-| `data`, `err` | 8 each | in | decisions of the data and error slicers, captured on the rising edge |
-| `word` | 16 | out | received bits, oldest in bit 0 |
-| `word_valid` | 1 | out | high for one clock as each `word` is given |
-| `bias_en` | 1 | out | lane bias, low before the first start and in idle |
-| `short` | 1 | out | input short, asserted through the coupling wait and the trim |
-| `boost` | 2 | out | CTLE boost code |
-| `tap_e`, `tap_o` | 6 each | out | tap-1 codes, sign in bit 5 |
-| `trim_de`, `trim_ee`, `trim_do`, `trim_eo` | 8 each | out | trim codes of the four slicers, sign in bit 7 |
-| `reg_addr`, `reg_wdata`, `reg_we` | 6, 16, 1 | in | register port, written on the rising edge |
-| `reg_rdata` | 16 | out | contents of `reg_addr` as it was at the last rising edge |
+Its ports and registers are listed in the datasheet (`doc/datasheet.rst`).
 
 Every code pin is sign and magnitude. Inside the logic and in the registers, codes are two's complement.
 
@@ -222,25 +218,8 @@ received bit that differs, so one flipped bit counts once. Counts saturate at 2^
 
 ### Registers
 
-| address | name | access | reset | contents |
-|---|---|---|---|---|
-| 0x00 | `ctrl` | rw | 0 | bit 0 `start` (reads 0), 1 `idle`, 2 `manual`, 3 `data_present`, 4 `check_restart` (reads 0) |
-| 0x01 | `status` | r | 0 | bits 3:0 state, 4 `trim_done`, 5 `trained`, 6 `cal_fail`, 8:7 `cal_slicer`, 9 `trim_timeout`, 10 `data_timeout`, 11 `lms_timeout`, 12 `level_timeout`, 13 checker locked, 15:14 kept boost code |
-| 0x02 | `status2` | r | 0 | bit b is `lvl_sat` of boost code b, bits 3:0 |
-| 0x03 | `couple_wait` | rw | 12,000 | coupling wait in word clocks (60 µs) |
-| 0x04 | `settle` | rw | 8 | settle count in word clocks, bits 7:0 |
-| 0x05 | `data_wait` | rw | 4,096 | data time-out in units of 64 word clocks |
-| 0x06, 0x07 | `check_errors` | r | 0 | checker error count, low and high half |
-| 0x08, 0x09 | `check_bits` | r | 0 | bits checked, low and high half |
-| 0x10 to 0x16 | manual codes | rw | 0 | boost, `tap_e`, `tap_o`, `trim_de`, `trim_ee`, `trim_do`, `trim_eo` |
-| 0x18 to 0x1E | pin codes | r | 0 | the codes on the pins, same order |
-| 0x20 + 8 × b + n | trained codes of boost code b | r | 0 | n = 0 to 3 trims `de`, `ee`, `do`, `eo`, 4 `tap_e`, 5 `tap_o`, 6 median level, 7 data level |
-
-Codes read back sign-extended to 16 bits. Levels are in sixteenths of a trim DAC step. A manual tap of −32 or
-trim of −128 is taken as −31 or −127.
-
-State codes are 0 `off`, 1 `couple`, 2 `trim`, 3 `wait_data`, 4 `adapt`, 5 `select`, 6 `run` and 7 `fail`.
-Slicers are numbered 0 `de`, 1 `ee`, 2 `do` and 3 `eo`.
+The register map, with each field's reset value, is in the datasheet. Training codes read back
+sign-extended, levels are in sixteenths of a trim DAC step, and the state codes run from 0 `off` to 7 `fail`.
 
 ### Logic bench
 
@@ -338,13 +317,13 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make lane` | builds the Python environment and the channel, then trains the logic on the model and runs the transistor lane at the typical corner, printing its errors, bits checked, eye, energy, model agreement and CPU time |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs the system packages and calls `make check`. Other targets are `make crossed` (the crossed
+`.ci/run` installs the system packages and calls `make check`. Other targets are `make idle` (the transistor idle run, recorded in `tests/cases/idle_tt.json`), `make longrun` (the long runs on the model, recorded in `tests/cases/longrun.csv` and `doc/bathtub.png`), `make flow` (the stock OpenROAD flow of `rx_digital`), `make crossed` (the crossed
 corners), `make sweep` (the boost and tap sweep of the first lane, kept as a recorded design run in
 `tests/cases/code_sweep.csv`), `make channel` (regenerates the channel netlist) and `make plots`.
 
 The project needs `signoff`, its sign-off tool, on the path. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/pending`. It also
-needs ngspice, Icarus Verilog 13, Magic, KLayout, the SKY130 kit under `$PDK_ROOT` (sky130A) and Python 3 with `venv`. The
+needs ngspice, Icarus Verilog 13, Magic, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (with their Yosys and OpenROAD), the SKY130 kit under `$PDK_ROOT` (sky130A) and Python 3 with `venv`. The
 Python packages, cocotb among them, come from `requirements.txt`.
 
 ## Repository
@@ -354,8 +333,9 @@ Python packages, cocotb among them, come from `requirements.txt`.
 | `circuits/` | one SPICE subcircuit a block: leaves `bias`, `ctle`, `summer`, `tap_dac`, `slicer`, `trim_dac`, `sr_latch`, `clkbuf`, `dff`, and parents `slice`, `divider`, `demux4`, `lane` |
 | `layout/` | the Magic scripts of the drawn `slice` and the script that draws its picture |
 | `rtl/` | `rx_digital` in SystemVerilog, one module a file |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and run script for `rx_digital` |
 | `model/` | the channel model and its ladder generator, the bit-level model and its parameters, the bench sources and the lane's measurements |
-| `benches/` | ngspice decks, the command benches (`lane`, `dfe`, `model`, `logic`), the model fit, training and replay, the crossed-corner run, the code sweep and the generated channel netlist |
+| `benches/` | ngspice decks, the command benches (`lane`, `dfe`, `model`, `logic`, `flow`), the idle run and the long runs, the model fit, training and replay, the crossed-corner run, the code sweep and the generated channel netlist |
 | `signoff/` | the configurations of the lane and of the drawn cell, the locked limits and the pending list |
 | `tests/` | unit tests, the logic bench's cases (`tests/logic/`), cases written here (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review, design failures and plots |
