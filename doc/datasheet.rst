@@ -362,8 +362,8 @@ Known limits
   estimates, with the noise and jitter that the long-run record states.
 - The transistor idle run was made on the drawn cell before its slicer precharge was doubled and has not
   been rerun.
-- The crossed corners (``make crossed``) were last recorded before the slicer change, and the trim step at
-  ff devices with high resistor and capacitor values was 1.98 mV there, under the 2 mV floor.
+- At the crossed corner of ss devices, 1.71 V and −40 °C (``make crossed``, schematic) the trim bench finds no
+  threshold within ±1 V at codes ±127, so the trim range there is not known. Every other crossed row passes.
 - The clock phase is set by the bench from a transistor pulse response. The lane has no clock recovery,
-  and the long runs put the trained sampling point about 40 ps late of the eye's centre.
+  and in the long runs on the model the trained sampling point sits about 40 ps after the eye's centre.
 - The channel is the project's own model, and no compliance with a standard is claimed.

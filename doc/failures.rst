@@ -130,10 +130,17 @@ Trim reach past the search window
    output swing, so the trim bench's search over ±0.7 V ended on its window and printed nothing. The search now
    spans ±1 V, and a code-127 reach beyond it is printed as the window, a lower bound of the range.
 
-Trim step under its floor at ff with high res and cap (open)
-   At ff devices, 1.89 V and -40 °C with high res and cap, the trim step is 1.98 mV against the 2 mV floor of
-   ``trim_step`` (``make crossed``, schematic). The locked corners give 2.47 to 3.42 mV. It is on the pending
-   list.
+Trim step under its floor at ff with high res and cap
+   At ff devices, 1.89 V and −40 °C with high res and cap, the trim step was 1.98 mV against the 2 mV floor
+   of ``trim_step`` (``make crossed``, schematic). After the slicer precharge was doubled (see "Drawn slicer
+   kept its last decision") the same run gives 2.11 mV, so part of the shortfall was the slicer's memory. The
+   steps over the crossed corners still spread from 2.1 to 3.7 mV, because the trim current follows the
+   constant-gm bias, and little margin is left at that corner.
+
+Trim range clamped at ss and −40 °C (open)
+   In the same ``make crossed`` run, the trim bench at ss devices, 1.71 V and −40 °C found no threshold within
+   its ±1 V search window at codes ±127 and printed a clamped range of 999.7 mV, against 334 to 507 mV at every
+   other corner. The cause was not found, and it is on the pending list.
 
 Slicer, summer and trim DAC
 ---------------------------

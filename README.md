@@ -126,8 +126,12 @@ slicer's systematic offset.
 1.71 V, ss devices with low res and cap, and ff devices with high res and cap. Its record is
 `tests/cases/crossed_corners.csv`. The bias reference did not start at ss and −40 °C and was mended (see
 `doc/failures.rst`), and the demultiplexer bench's order check was tied to one start phase of the divider and
-was mended. In the last record, 39 of its 40 rows pass. The trim step at ff devices with high res and cap is 1.98 mV
-against the 2 mV floor (`crossed_trim_ff_rc_high` on the pending list). The record predates the doubled slicer precharge and was not made again. A `signoff sim` run of the trim deck on the schematic at ss and −40 °C, also before that change, read a 17.2 mV step (`crossed_trim_ss_cold`), which was not explained.
+was mended. In the last record, made after the slicer precharge was doubled, all 56 of its judged rows pass, the trim step at
+ff devices with high res and cap among them (2.11 mV against the 2 mV floor, 1.98 mV before). At ss and −40 °C
+the trim bench reads a range of 999.7 mV with both ends clamped at its ±1 V search window, against 334 to
+507 mV at every other corner, so the slicers give no threshold inside the window at codes ±127 there. That
+row passes only on the clamped figure, and the cause is not found (`crossed_trim_ss_cold` on the pending
+list).
 
 ### Benches and their cost
 
