@@ -134,7 +134,7 @@ Trim step under its floor at ff with high res and cap
    At ff devices, 1.89 V and −40 °C with high res and cap, the trim step was 1.98 mV against the 2 mV floor
    of ``trim_step`` (``make crossed``, schematic). After the slicer precharge was doubled (see "Drawn slicer
    kept its last decision") the same run gives 2.11 mV, so part of the shortfall was the slicer's memory. The
-   steps over the crossed corners still spread from 2.1 to 3.7 mV, because the trim current follows the
+   steps over the crossed corners still spread from 2.1 to 3.7 mV, likely because the trim current follows the
    constant-gm bias, and little margin is left at that corner.
 
 Trim range clamped at ss and −40 °C (open)
