@@ -1,9 +1,10 @@
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+from lanelib import cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
@@ -21,12 +22,6 @@ SLACK_FURNITURE = (
 SECTION_HEADER = re.compile(r"^(\w+) (setup|hold)$")
 # the table rounds each column on its own
 ROUNDING = 0.011
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def read_slack_line(line, check):

@@ -563,15 +563,11 @@ def word_values(words):
 def trained_lane(setup, folder, choose, nbits):
     """The model fitted at this corner, the logic trained around it, and the transistor lane on the codes
     that `choose` takes from the training result, with its words replayed through the logic's checker."""
-    import modelbench
     import training
     from model.lane import model_eye
 
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    params = modelbench.fit(setup, folder / "model")
-    trained = training.train(params, folder / "training")
-    codes = check_codes(choose(trained))
+    codes, params, trained = trained_codes(setup, folder, choose)
 
     pulse = find_phase(setup, folder / "phase", codes)
     result = run_lane(setup, folder / "lane", codes, nbits, pulse=pulse)

@@ -2,7 +2,6 @@
 import argparse
 import hashlib
 import math
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -15,6 +14,7 @@ for entry in (str(ROOT / "benches"), str(ROOT)):
     if entry not in sys.path:
         sys.path.insert(0, entry)
 
+from lanelib import cpu_seconds  # noqa: E402
 from model import measure  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model.lane import (EYE_OVERSAMPLE, PIPELINE_WORDS, UI, Controls, FrontEnd, LaneModel,  # noqa: E402
@@ -461,12 +461,6 @@ def plot(path, corners, bits, jitter_ps):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv=None):
