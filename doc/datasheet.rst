@@ -35,7 +35,12 @@ Operating conditions
    * - Data input
      - 100 Ω differential, coupled by 100 nF on the board
      - the benches launch 800 mVppd PRBS7 from a 100 Ω source with 60 ps edges through the project's own
-       channel model (14.0 dB loss at 800 MHz)
+       channel model (14.0 dB loss at 800 MHz). After power-up both capacitors charge to the input common
+       mode through the CTLE's ``xrcm`` (20.5 kΩ), a time constant of 4.1 ms and at most 4.9 ms at the kit's
+       high resistor corner and 105 °C (from the kit's resistor model, not from a run). The diode ``xdcm``
+       only adds restoring current, so the pins' distance from their level falls at least as fast as through
+       the resistor alone, and 1.2 V falls below 20 mV within 4.1 time constants (20.2 ms). ``start`` is
+       written no sooner than 25 ms after ``vdd`` has risen, which leaves room for a 10 % capacitor tolerance.
    * - Clock input ``ckp``, ``ckn``
      - 800 MHz differential, coupled by 100 nF
      - 800 mVppd from a 100 Ω source with 60 ps edges, phase set by the host
@@ -192,7 +197,8 @@ Registers
      - ``couple_wait``
      - rw
      - 12,000
-     - coupling wait in word clocks (60 µs)
+     - wait in word clocks (60 µs) for a bit held by the far end to decay through the short. The board
+       coupling's charge after power-up must be complete before ``start``.
    * - 0x04
      - ``settle``
      - rw

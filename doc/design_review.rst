@@ -5,10 +5,11 @@ The plan of the lane was reviewed before any circuit was designed. The reviewers
 plan only, worked concrete cases through it by hand, and reported the faults that they could show. The plan
 was then fixed. A second reading of the plan added the cases C1 to C3, and a reading of the first landed lane
 added D1 to D5 and E1 to E5, and the drawn cell, the flow and the deck tests added L1 to L4. A review of the
-trained lane, the drawn cell and the flow added F1 to F5, G1 to G5, H1 and H2, and a review of the clock and
-data recovery plan added K1 to K8. The table keeps each finding, its severity, the fix, and the test or run
-that now covers it. "The CI run" is the clean-clone ``.ci/run`` named in the README's results, and its transistor
-figures are on the extracted ``slice`` wherever a bench holds it.
+trained lane, the drawn cell and the flow added F1 to F5, G1 to G5, H1 and H2, a review of the clock and
+data recovery plan added K1 to K8, and a power-up run of the front end added M1. The table keeps each
+finding, its severity, the fix, and the test or run that now covers it. "The CI run" is the clean-clone
+``.ci/run`` named in the README's results, and its transistor figures are on the extracted ``slice`` wherever
+a bench holds it.
 
 Findings
 --------
@@ -72,7 +73,7 @@ Findings
    * - R6
      - The input short cannot null a live or held input, so the trim follows the data and ends without a flag.
      - serious
-     - Training starts in electrical idle, after the coupling time. The short's resistance and the far end's
+     - Training starts in electrical idle, after the coupling wait. The short's resistance and the far end's
        state go into the model.
      - The model takes the short's resistance from its fit (160, 151 and 182 Ω at tt, ss and ff, CI run) and
        the far end's state as an input. The logic cases ``far_end_live`` and ``far_end_held`` end in a correct
@@ -352,6 +353,12 @@ Findings
      - minor
      - Starts at ±4, ±8, ±12 and ±16 steps from the lock code.
      - ``cdr_lock`` at every corner (CI run, model).
+   * - M1
+     - A ``start`` written once the word clock runs trims the slicers with the CTLE starved by uncharged
+       board coupling.
+     - serious
+     - The datasheet gives a wait of 25 ms after power-up before ``start``.
+     - None; every bench starts with the coupling charged.
 
 Checked and found sound in the first review: return loss with a 20 % termination spread, CTLE and summer
 headroom at ss, boost at ss under a constant-gm bias, the tap range, the 2.5 ns word interface, bias wake, the

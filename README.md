@@ -252,16 +252,21 @@ trainer takes one block a tick. One adder serves the four trim walks and the two
 
 ### Training
 
-Training starts when `start` is written. The sequencer raises `bias_en`, asserts `short` and waits out the
-board coupling time (`couple_wait`). It then trims the four slicers at each boost code in turn, starting from
-code 0 at boost 0 and from the previous boost code's set after that. Each slicer votes on the 32 samples of
-one block. A slicer with more 1s than 0s steps its code down, one with fewer steps up, and the walk stops at
-the code where the majority changes. The code is accepted when the votes at 3 codes below and 3 above are at
-least 30 of 32 0s and 30 of 32 1s. Otherwise the walk restarts from the found code, at most three times, and
-then the step ends with `trim_timeout`. A slicer whose walk would pass ±127 ends the step with `cal_fail` and
-its number in `cal_slicer`. The step also ends with `trim_timeout` after 65,536 word clocks at one boost code.
-The slicers take their turns at the adder one a tick, each voting on the block that closes just before its
-turn, so a round lasts five ticks (40 word clocks) at the reset settle count.
+Training starts when `start` is written. After power-up the board capacitors of the data pins charge to the
+input common mode through the CTLE's common-mode resistor. This takes milliseconds, longer than `couple_wait`
+can hold, so `start` must be written only once the data pins have settled (the datasheet's "Operating
+conditions" give the wait). A `start` written as soon as the word clock runs trims the slicers with the CTLE
+starved, and the trimmed offset then fails the specification's 10 mV once the pins settle. The sequencer
+raises `bias_en`, asserts `short` and waits `couple_wait` word clocks, so that a bit held by the far end
+decays through the short and the board capacitors. It then trims the four slicers at each boost code in turn,
+starting from code 0 at boost 0 and from the previous boost code's set after that. Each slicer votes on the 32
+samples of one block. A slicer with more 1s than 0s steps its code down, one with fewer steps up, and the walk
+stops at the code where the majority changes. The code is accepted when the votes at 3 codes below and 3 above
+are at least 30 of 32 0s and 30 of 32 1s. Otherwise the walk restarts from the found code, at most three
+times, and then the step ends with `trim_timeout`. A slicer whose walk would pass ±127 ends the step with
+`cal_fail` and its number in `cal_slicer`. The step also ends with `trim_timeout` after 65,536 word clocks at
+one boost code. The slicers take their turns at the adder one a tick, each voting on the block that closes
+just before its turn, so a round lasts five ticks (40 word clocks) at the reset settle count.
 
 Every code change discards the blocks in which the lane has not settled. The trainer's codes reach the pins
 through its own pin register a tick after the state that makes them, and a block holds the words captured
